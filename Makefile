@@ -1,0 +1,42 @@
+# BOAS build and test targets
+
+ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+COSIM := $(ROOT)/build/cosim
+
+.PHONY: all cosim test-logic clean
+
+all: cosim
+
+# d_cosim libraries
+# vlnggen names the library after its first .v source, so the wrapper is passed through a link of that
+# name. Its link exports every Verilator symbol, and two such libraries in one ngspice process bind to one
+# another's model code, so the objects are linked again with nothing but Cosim_setup exported.
+cosim: $(COSIM)/boas_seq.so $(COSIM)/boas_stim.so
+
+define vlnggen
+	rm -rf $(COSIM)/$(1).d
+	mkdir -p $(COSIM)/$(1).d
+	ln -s $(ROOT)/$(2) $(COSIM)/$(1).d/$(1).v
+	cd $(COSIM)/$(1).d && ngspice vlnggen -- --top-module $(basename $(notdir $(2))) $(3) $(1).v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f $(COSIM)/$(1).d/$(1).so || { cat $(COSIM)/$(1).d/vlnggen.log; exit 1; }
+	printf '{\n  global: Cosim_setup;\n  local: *;\n};\n' > $(COSIM)/$(1).d/exports.map
+	cd $(COSIM)/$(1).d/$(1)_obj_dir && g++ --shared -Wl,--version-script=../exports.map \
+		verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -lpthread -o $(COSIM)/$(1).so
+endef
+
+$(COSIM)/boas_seq.so: rtl/boas_seq.sv bench/lib/boas_seq_vec.sv
+	$(call vlnggen,boas_seq,bench/lib/boas_seq_vec.sv,$(ROOT)/rtl/boas_seq.sv)
+
+# the stimulus' three output vectors must reach d_cosim in declaration order
+$(COSIM)/boas_stim.so: bench/lib/boas_stim.sv bench/lib/boas_stim_vec.sv
+	$(call vlnggen,boas_stim,bench/lib/boas_stim_vec.sv,$(ROOT)/bench/lib/boas_stim.sv)
+	test "$$(grep -o 'outputs_[abc]' $(COSIM)/boas_stim.d/boas_stim_obj_dir/outputs.h | tr -d '\n')" \
+		= outputs_aoutputs_boutputs_c || { rm -f $@; echo "boas_stim: output vectors out of order"; exit 1; }
+
+# logic tests: sequencer and stimulus in Icarus, then the cosimulation in ngspice
+test-logic: cosim
+	bash tests/logic/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,20 @@
+BOAS high-range column voltage over integration windows at 0.2 uA and 10 uA, both columns and mixed cases
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.control
+set t_col = 3.2u
+set t_from = 2.2u
+alter vm2 dc=1.8
+alter vrsel dc=1.8
+save res_done loada xrig.colp xrig.coln
+tran 2n $t_col
+let colp_v = v(xrig.colp)
+let coln_v = v(xrig.coln)
+let load_v = v(loada)
+.endc
+.include bench/lib/column_window.sp
+.end

@@ -1,0 +1,34 @@
+* Trim search at 27 C and 1.8 V, then back to the row's supply and temperature with the code held.
+* Needs: rsel_v (0 or 1.8), t_trim. Leaves: trim_code, and the preset sources set to it.
+.control
+op
+let row_temp = v(tsense)
+let row_vdd = v(vdd)
+set row_temp = $&row_temp
+set row_vdd = $&row_vdd
+
+* search
+option temp=27
+alter vdd dc=1.8
+alter vcol dc=1.8
+alter vm2 dc=0
+alter vm1 dc=0
+alter vm0 dc=0
+alter vrsel dc=$rsel_v
+save res_done res_trim res_nconv
+* run a little past the measuring time, whose last point can fall short of it
+let t_run = $t_trim + 20n
+tran 2n $&t_run
+meas tran trim_done find v(res_done) at=$t_trim
+meas tran trim_code find v(res_trim) at=$t_trim
+let found = floor(trim_code + 0.5)
+set trim_done = $&trim_done
+set trim_code = $&found
+
+.include bench/lib/trim_preset.sp
+
+* row conditions
+option temp=$row_temp
+alter vdd dc=$row_vdd
+alter vcol dc=$row_vdd
+.endc

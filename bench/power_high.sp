@@ -1,0 +1,21 @@
+BOAS high-range power without the column currents, ten conversions at mid-scale, 10 MS/s
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.control
+set t_from = 2.2u
+alter vm2 dc=1.8
+alter vm0 dc=1.8
+alter vrsel dc=1.8
+save res_done loada vdd#branch
+tran 2n 3.8u
+let vdd_i = i(vdd)
+let load_v = v(loada)
+let vdd_now = v(vdd)
+set vdd_v = $&vdd_now[0]
+.endc
+.include bench/lib/power_window.sp
+.end

@@ -1,0 +1,15 @@
+BOAS high-range sign at 3% of full scale over the common-mode range, 10 MS/s
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.control
+set rsel_v = 1.8
+set t_trim = 3.5u
+set t_sign = 11u
+.endc
+.include bench/lib/trim_search.sp
+.include bench/lib/sign_cases.sp
+.end

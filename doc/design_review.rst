@@ -1,0 +1,103 @@
+BOAS design review
+==================
+
+The plan was reviewed against the specification before design work started, and a second set of
+cases was raised later from the plan alone. Each row below is a case that failed on paper, what
+was changed, and the bench that shows it now. "Status" says whether that bench exists and what its
+last run gave; the run is named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - A full-scale N > P difference drives X past 0.65 V about 255 ns into a low-range window.
+       Clamp N's cascode leaves saturation, COLN rises 0.15 to 0.22 V, and the slow recovery
+       costs 6 nA (low) to 120 nA (high) against a following 3% case of the same sign.
+     - critical
+     - Catches hold X between 0.3 and 0.65 V with matched copies on Y. The column rows are
+       measured over the integration windows of full-scale conversions, and the sign benches run
+       every case after full-scale conversions of both signs.
+     - column_low, column_high, sign_low, sign_high: STATUS_R1
+   * - R2
+     - A mirror matched for the sign budget has a gate time constant of 12 to 24 ns at the bottom
+       of the high range against a 30 ns RST, leaving 60 to 450 nA of error against a 300 nA step.
+     - critical
+     - Separate gate-selected pairs for the two ranges share the cascodes, idle gates parked at
+       VSS. Each pair settles in under a fifth of RST at the lowest current of its range
+       (block deck: 47 and 5.2 ns at tt), which set the pedestals at 1.5 and 8 uA.
+     - sign_high at every corner, both histories: STATUS_R2
+   * - R3
+     - A simple mirror sees D at 0.55 to 0.6 V and X at 0.4 V. The Early effect gives a gain error
+       that leaves 199 nA after trim against a 300 nA step, and D's drift adds 8 nA (low).
+     - major
+     - Low-voltage cascode mirror holding both drains at one voltage (0.10 to 0.16 V in the block
+       deck, gain error under 0.35% over V(X) from 0.3 to 0.65 V).
+     - sign_high; offset_low at 0 and 70 C: STATUS_R3
+   * - R4
+     - The sign budget had no line for the mirror's gain error, which alone takes the 30 nA step.
+     - major
+     - Gain-error lines in the sign budget and a line for the clamp OTA offset. The mirror as built
+       reaches 2.9% (low) and 4.6% (high) at 3 sigma in a 20-sample block run, above the 2% and
+       3% planned; this is open and recorded in the mirror's design note.
+     - sign_low and sign_high on six mismatch samples at tt: not built yet (make target, pending)
+   * - R5
+     - At ss, 1.62 V, 0 C and 15.6 uA a cascode with its n-well at VDD needs its gate below 0.1 V,
+       and the OTA load leaves saturation.
+     - major
+     - pfet_01v8_lvt cascode in its own n-well tied to its column.
+     - column_high and loop_high at ss: STATUS_R5
+   * - R6
+     - A RANGE edge 300 ns into a low-range window puts 45 fC of high-range charge on X and the
+       wrong decision leaves with VALID high.
+     - major
+     - The sequencer registers RANGE and the code at the start of RST only, holds VALID low for the
+       conversion under way and the next (and at least 2 us, case 3 below), and holds RST while
+       RST_N is low.
+     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: STATUS_R6
+   * - R7
+     - The sequencer's power (about 70 uW at 100 MHz) was left out of the power rows.
+     - major
+     - The power rows count the transistor circuit, as the specification's "(schematic
+       transistors)" says; the sequencer's power will come from the flow and stand beside them in
+       the datasheet. A ripple prescaler keeps 100 MHz on one flip-flop in the low range.
+     - logic_flow: not built yet (pending)
+   * - R8
+     - After a 9.8 uA N > P conversion, X and Y share to about 0.71 V and a class-A VRST replica
+       brings them back only to 0.57 V in 30 ns, so MN2 sinks 17 nA extra.
+     - major
+     - Catches bound the excursion, S_EQ zeroes X - Y, VRST is a symmetrical OTA buffer that
+       sinks and sources, with 3.2 pF of MIM decoupling, and the cascoded mirror makes MN2
+       insensitive to the common mode left over.
+     - sign_high, both histories: STATUS_R8
+   * - 1
+     - No pin tells the array when RST starts, so benches that watch the internal RST pass while a
+       real array could apply its currents late and get the old sign with VALID high.
+     - major
+     - LOAD is an IP output, high exactly while RST is high. DOUT and VALID change together at
+       the edge at which LOAD rises, so at LOAD's rising edge they hold the previous conversion's
+       result. The bench stimulus applies new currents at LOAD's rising edge and watches nothing
+       inside the IP.
+     - every channel bench; tb_seq checks LOAD against RST and the DOUT/VALID edge: STATUS_C1
+   * - 2
+     - A sign bench that searches the code at its own corner hides the drift, and sign_high can pass
+       at ss, 1.62 V, 0 C with 340 nA of real error.
+     - major
+     - Both sign benches search the code at 27 C and 1.8 V for the same process corner and die,
+       then hold it while the cases run at the corner's supply and temperature, as the offset
+       benches do.
+     - sign_low, sign_high (bench/lib/trim_search.sp): STATUS_C2
+   * - 3
+     - After a change to the high range VALID returns in 100 to 200 ns, before the pedestal and
+       DAC references settle (a 0.5 us time constant, 1.6 us to settle).
+     - major
+     - The mask is counted from the registered RANGE change and lasts at least 200 CLK (2 us).
+       The pedestal was split so that its large low-range gate line never moves (design note
+       "Pedestal: split by range"). The DAC still needs 1.3 to 1.9 us in its block deck.
+     - function at typical; the first valid decision at ss with a mismatched, trimmed die is not
+       built yet (pending)

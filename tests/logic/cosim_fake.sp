@@ -1,0 +1,76 @@
+BOAS cosimulation test: channel on an ideal comparator core, stimulus in trim and offset modes
+.include tests/cases/fake_core.spice
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+
+VDD VDD 0 1.8
+VREF VREF 0 0.8
+IBIAS VDD IBIAS 1u
+
+* 100 MHz clock with 0.2 ns edges
+VCLK CLKA 0 PULSE(0 1.8 2n 0.2n 0.2n 4.8n 10n)
+ACLK [CLKA] [CLK] CLOCK_IN
+.model CLOCK_IN adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
+
+* ideal columns at the stimulus targets, 1 uA a volt
+GCOLP 0 COLP CTRLP 0 1u
+GCOLN 0 COLN CTRLN 0 1u
+
+XCHAN VDD 0 COLP COLN VREF IBIAS CLK RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
++ DOUT VALID LOAD boas_channel
+XSTIM CLK LOAD DOUT VALID RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
++ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV
++ boas_stim
+
+* first run: trim search in the high range
+VM2 MODE2 0 0
+VM1 MODE1 0 0
+VM0 MODE0 0 0
+VRSEL RSEL 0 1.8
+VP4 PRE4 0 0
+VP3 PRE3 0 0
+VP2 PRE2 0 0
+VP1 PRE1 0 0
+VP0 PRE0 0 0
+
+.control
+set num_threads=1
+set trim_ok = 0
+set offset_ok = 0
+save res_done res_err res_thr res_trim res_nconv ctrlp ctrln
+
+* The fake core's offset is 150 nA toward COLP in the high range, so d = ceil(150 / 40) = 4.
+tran 2n 10u
+rusage trantime
+meas tran trim_done find v(res_done) at=10u
+meas tran trim_code find v(res_trim) at=10u
+meas tran trim_errors find v(res_err) at=10u
+meas tran trim_time when v(res_done)=0.5 rise=1
+meas tran mid_high find v(ctrlp) at=1u
+let ok = abs(trim_done - 1) lt 0.01 and abs(trim_code - 4) lt 0.01 and abs(trim_errors) lt 0.01 and abs(mid_high - 5.1) lt 1e-3
+set trim_ok = $&ok
+
+* Low range, preset d = -3 adds 12 nA to COLP, offset 10.25 nA: 2 t 0.25 nA + 22.25 nA > 0 from t = -44.
+alter vm0 dc=1.8
+alter vrsel dc=0
+alter vp1 dc=1.8
+alter vp0 dc=1.8
+tran 2n 11u
+rusage trantime
+meas tran offset_done find v(res_done) at=11u
+meas tran threshold find v(res_thr) at=11u
+meas tran offset_errors find v(res_err) at=11u
+meas tran offset_time when v(res_done)=0.5 rise=1
+meas tran decisions find v(res_nconv) at=11u
+meas tran mid_low find v(ctrlp) at=1u
+let ok = abs(offset_done - 1) lt 0.01 and abs(threshold + 44) lt 0.01 and abs(offset_errors) lt 0.01 and abs(mid_low - 0.51) lt 1e-4
+set offset_ok = $&ok
+
+echo "trim search $trim_ok, threshold search $offset_ok"
+if $trim_ok gt 0.5 and $offset_ok gt 0.5
+  echo "RESULT PASS"
+else
+  echo "RESULT FAIL"
+end
+.endc
+.end
