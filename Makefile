@@ -3,9 +3,15 @@
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM := $(ROOT)/build/cosim
 
-.PHONY: all cosim test-logic clean
+.PHONY: run cosim test test-logic test-own signoff-run clean
 
-all: cosim
+# the channel at typical, with its decisions
+run: cosim
+	signoff sim signoff/boas.toml function --corner tt --out build/run
+	@grep "decision:" build/run/spec/function/tt/run.log
+
+# what CI runs: every build, the project's own tests, the whole sign-off, and the open items
+test: cosim test-logic test-own signoff-run
 
 # d_cosim libraries
 # vlnggen names the library after its first .v source, so the wrapper is passed through a link of that
@@ -22,7 +28,8 @@ define vlnggen
 	test -f $(COSIM)/$(1).d/$(1).so || { cat $(COSIM)/$(1).d/vlnggen.log; exit 1; }
 	printf '{\n  global: Cosim_setup;\n  local: *;\n};\n' > $(COSIM)/$(1).d/exports.map
 	cd $(COSIM)/$(1).d/$(1)_obj_dir && g++ --shared -Wl,--version-script=../exports.map \
-		verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -lpthread -o $(COSIM)/$(1).so
+		verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -lpthread -o $(COSIM)/$(1).so.new \
+		&& mv $(COSIM)/$(1).so.new $(COSIM)/$(1).so
 endef
 
 $(COSIM)/boas_seq.so: rtl/boas_seq.sv bench/lib/boas_seq_vec.sv
@@ -37,6 +44,16 @@ $(COSIM)/boas_stim.so: bench/lib/boas_stim.sv bench/lib/boas_stim_vec.sv
 # logic tests: sequencer and stimulus in Icarus, then the cosimulation in ngspice
 test-logic: cosim
 	bash tests/logic/run.sh
+
+# measurement fragments of the benches and the block decks
+test-own:
+	python3 tests/run_tests.py tests/bench tests/blocks
+
+# Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 with every failing item in signoff/pending,
+# which is printed whatever the verdict.
+signoff-run: cosim
+	status=0; signoff run signoff/boas.toml || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -6,8 +6,8 @@ BOAS high-range column voltage over integration windows at 0.2 uA and 10 uA, bot
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_col = 3.2u
-set t_from = 2.2u
+set t_col = 1.4u
+set t_from = 0.4u
 alter vm2 dc=1.8
 alter vrsel dc=1.8
 save res_done loada xrig.colp xrig.coln

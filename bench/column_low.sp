@@ -11,7 +11,7 @@ set t_from = 3.1u
 alter vm2 dc=1.8
 alter vrsel dc=0
 save res_done loada xrig.colp xrig.coln
-tran 2n $t_col
+tran 5n $t_col
 let colp_v = v(xrig.colp)
 let coln_v = v(xrig.coln)
 let load_v = v(loada)

@@ -6,13 +6,14 @@ BOAS whole channel at typical: both ranges, a range change, trim searches and ou
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
+set t_step = 5n
 set t_func = 45u
 alter vm1 dc=1.8
 alter vm0 dc=1.8
 save res_done res_err res_nconv res_trim
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_func + 20n
-tran 2n $&t_run
+tran $t_step $&t_run
 meas tran func_done find v(res_done) at=$t_func
 meas tran wrong find v(res_err) at=$t_func
 meas tran judged find v(res_nconv) at=$t_func

@@ -6,6 +6,7 @@ BOAS low-range residual offset after trim, mid-scale common mode
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
+set t_step = 5n
 set rsel_v = 0
 set t_trim = 12u
 set t_search = 12u

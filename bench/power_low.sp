@@ -10,12 +10,13 @@ set t_from = 3.1u
 alter vm2 dc=1.8
 alter vm0 dc=1.8
 alter vrsel dc=0
-save res_done loada vdd#branch
-tran 2n 15.5u
+save res_done loada vdd vdd#branch
+tran 5n 15.5u
 let vdd_i = i(vdd)
 let load_v = v(loada)
 let vdd_now = v(vdd)
-set vdd_v = $&vdd_now[0]
+let vdd_first = vdd_now[0]
+set vdd_v = $&vdd_first
 .endc
 .include bench/lib/power_window.sp
 .end

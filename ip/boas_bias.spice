@@ -26,9 +26,10 @@ XNPH2 VBPEDH RANGE NPH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XPPH VBPEDH VBPEDH VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPPK VBPEDH RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OTA tail line, the tail is the same W=2 L=4 unit: 0.5 uA low, 2 uA high
+* OTA tail line, the tail is the same W=2 L=4 unit: 0.5 uA low, 4.5 uA high
+* the high range needs the faster clamp to settle a 10 uA column step within its 30 ns RST
 XNTL VBTAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNTH1 NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XNTH1 NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 XNTH2 VBTAIL RANGE NTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPTL VBTAIL VBTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

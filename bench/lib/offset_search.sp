@@ -4,7 +4,7 @@ alter vm0 dc=1.8
 save res_done res_thr res_nconv
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_search + 20n
-tran 2n $&t_run
+tran $t_step $&t_run
 meas tran search_done find v(res_done) at=$t_search
 meas tran threshold find v(res_thr) at=$t_search
 let offset = threshold*$lsb_na

@@ -5,7 +5,7 @@ alter vm1 dc=1.8
 save res_done res_err res_nconv
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_sign + 20n
-tran 2n $&t_run
+tran $t_step $&t_run
 meas tran sign_done find v(res_done) at=$t_sign
 meas tran wrong find v(res_err) at=$t_sign
 meas tran judged find v(res_nconv) at=$t_sign

@@ -18,7 +18,7 @@ alter vrsel dc=$rsel_v
 save res_done res_trim res_nconv
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_trim + 20n
-tran 2n $&t_run
+tran $t_step $&t_run
 meas tran trim_done find v(res_done) at=$t_trim
 meas tran trim_code find v(res_trim) at=$t_trim
 let found = floor(trim_code + 0.5)

@@ -68,14 +68,24 @@ xbpf vbpf vbpf vbias vbias sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 rrstf rsrc rstf 1k
 xintf vdd 0 xf yf vrst rstf vbnf vbpf boas_integrator
 
-* g: X and Y held by sources, X stepped 20 mV either side of VRST
-vxg xg 0 pwl(0 0.45 30n 0.45 40n 0.47 130n 0.47 140n 0.43 229n 0.43 230n 0.45)
+* h: as e with 50 fF more on X, for the injection seen when X carries the extra drains
+rrsth rsrc rsth 1k
+ibnh 0 vbnh 1u
+xbnh vbnh vbnh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibph vbph 0 1u
+xbph vbph vbph vbias vbias sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cxh xh 0 50f
+xinth vdd 0 xh yh vrst rsth vbnh vbph boas_integrator
+
+* g: X and Y held by sources, X moved 20 mV either side of VRST for 600 ns each
+vxg xg 0 pwl(0 0.45 30n 0.45 40n 0.47 640n 0.47 650n 0.43 1250n 0.43)
+vresetg rsrcg 0 pwl(0 {vsup} 30n {vsup} 30.2n 0)
 vyg yg 0 0.45
 ibng 0 vbng 1u
 xbng vbng vbng 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibpg vbpg 0 1u
 xbpg vbpg vbpg vbias vbias sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-rrstg rsrc rstg 1k
+rrstg rsrcg rstg 1k
 xintg vdd 0 xg yg vrst rstg vbng vbpg boas_integrator
 
 .control
@@ -102,7 +112,7 @@ foreach cix 1 2 3
     source /tmp/boas_integrator_$corner
   end
 
-  tran 50p 300n
+  tran 50p 1250n
 
   * catches, steady levels read 2 ns before RST
   meas tran xa_peak max v(xa) from=30n to=230n
@@ -113,17 +123,24 @@ foreach cix 1 2 3
   meas tran xd_end find v(xd) at=228n
 
   * X - Y at the end of a 30 ns reset that starts at a catch, and after release
-  meas tran dxa_rst find v(xa,ya) at=259.8n
-  meas tran dxb_rst find v(xb,yb) at=259.8n
-  meas tran dxe_inj find v(xe,ye) at=290n
-  meas tran cme_inj find v(xe,vrst) at=290n
-  meas tran dxf_rst find v(xf,yf) at=259.8n
+  let dxya = v(xa) - v(ya)
+  let dxyb = v(xb) - v(yb)
+  let dxye = v(xe) - v(ye)
+  let dxyf = v(xf) - v(yf)
+  let cme = v(xe) - 0.45
+  let dxyh = v(xh) - v(yh)
+  meas tran dxa_rst find dxya at=259.8n
+  meas tran dxb_rst find dxyb at=259.8n
+  meas tran dxe_inj find dxye at=290n
+  meas tran cme_inj find cme at=290n
+  meas tran dxh_inj find dxyh at=290n
+  meas tran dxf_rst find dxyf at=259.8n
 
   * leakage into X minus leakage into Y
-  meas tran ixp avg i(vxg) from=100n to=129n
-  meas tran iyp avg i(vyg) from=100n to=129n
-  meas tran ixm avg i(vxg) from=200n to=229n
-  meas tran iym avg i(vyg) from=200n to=229n
+  meas tran ixp avg i(vxg) from=540n to=640n
+  meas tran iyp avg i(vyg) from=540n to=640n
+  meas tran ixm avg i(vxg) from=1150n to=1250n
+  meas tran iym avg i(vyg) from=1150n to=1250n
   let leak_plus_pa = (ixp - iyp)*1e12
   let leak_minus_pa = (ixm - iym)*1e12
 
@@ -143,6 +160,7 @@ foreach cix 1 2 3
   let reset_dxy_low_uv = dxb_rst*1e6
   let injection_dxy_uv = dxe_inj*1e6
   let injection_cm_mv = cme_inj*1e3
+  let injection_dxy_50ff_uv = dxh_inj*1e6
   let reset_dxy_10ua_mv = dxf_rst*1e3
 
   echo
@@ -189,6 +207,7 @@ foreach cix 1 2 3
   echo "reset_dxy_10ua_mv_$corner = $&reset_dxy_10ua_mv"
   echo "injection_dxy_uv_$corner = $&injection_dxy_uv"
   echo "injection_cm_mv_$corner = $&injection_cm_mv"
+  echo "injection_dxy_50ff_uv_$corner = $&injection_dxy_50ff_uv"
   echo "static_integrate_na_$corner = $&static_int_na"
   echo "static_reset_na_$corner = $&static_rst_na"
 end

@@ -147,10 +147,8 @@ module tb_seq;
     endtask
 
     function automatic int first_valid_edge(input bit high_range);
-        // conversion k (k = 1 at edge 3) is clean from k = max(3, ceil(MASK / W) + 1)
-        int w = high_range ? 10 : 100;
-        int k = (MASK + w - 1) / w + 1;
-        if (k < 3) k = 3;
+        // conversion k (k = 1 at edge 3) is clean from k = 3: a reset release masks the first two only
+        int k = 3;
         if (high_range) return 15 + 10 * (k - 1);
         return 3 + 100 * k;
     endfunction

@@ -183,7 +183,7 @@ module tb_stim;
             check(res_err == 7, $sformatf("RES_ERR = %0d, expected the 7 injected", res_err));
         end else if (scenario == "sign_high_flips") begin
             mode = 2; rsel = 1; preset = 5'b10000;
-            flips = '{30, 31, 57, 99};
+            flips = '{10, 11, 37, 60};
             run(15);
             check(res_done === 1'b1, "RES_DONE low");
             check(res_err == 4, $sformatf("RES_ERR = %0d, expected the 4 injected", res_err));
