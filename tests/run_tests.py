@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs the project's own test decks and prints one closing line of counts."""
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -35,22 +36,28 @@ def run_deck(deck):
 def main(folders):
     misses = known_misses()
     passed = failed = listed = 0
+    decks = []
     for folder in folders:
-        decks = sorted((ROOT / folder).glob("*.sp"))
-        if not decks:
+        found = sorted((ROOT / folder).glob("*.sp"))
+        if not found:
             print(f"{folder}: FAIL no test decks found")
             failed += 1
-        for deck in decks:
-            for name, verdict, rest in run_deck(deck):
-                if verdict == "PASS":
-                    passed += 1
-                    print(f"  pass  {name}")
-                elif name in misses:
-                    listed += 1
-                    print(f"  miss  {name} {rest} (listed in tests/known_misses)")
-                else:
-                    failed += 1
-                    print(f"  FAIL  {name} {rest}")
+        decks += found
+    # decks run side by side, each ngspice on one thread; results print in deck order
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        outcomes = list(pool.map(run_deck, decks))
+    for deck, results in zip(decks, outcomes):
+        print(deck.relative_to(ROOT))
+        for name, verdict, rest in results:
+            if verdict == "PASS":
+                passed += 1
+                print(f"  pass  {name}")
+            elif name in misses:
+                listed += 1
+                print(f"  miss  {name} {rest} (listed in tests/known_misses)")
+            else:
+                failed += 1
+                print(f"  FAIL  {name} {rest}")
     print(f"listed misses: {listed}")
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0

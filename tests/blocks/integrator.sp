@@ -184,10 +184,10 @@ foreach cix 1 2 3
   else
     echo "integrator_reset_$corner: FAIL X - Y after reset $&dxa_rst V and $&dxb_rst V"
   end
-  if abs(dxe_inj) < 500e-6
+  if abs(dxe_inj) < 500e-6 & abs(dxh_inj) < 500e-6
     echo "integrator_injection_$corner: PASS"
   else
-    echo "integrator_injection_$corner: FAIL X - Y after release $&dxe_inj V"
+    echo "integrator_injection_$corner: FAIL X - Y after release $&dxe_inj V, $&dxh_inj V with 50 fF on X"
   end
   if static_int_na < 500 & static_rst_na < 500
     echo "integrator_static_$corner: PASS"
