@@ -1,10 +1,10 @@
 BOAS design review
 ==================
 
-The plan was reviewed against the specification before design work started, and a second set of
-cases was raised later from the plan alone. Each row below is a case that failed on paper, what
-was changed, and the bench that shows it now. "Status" says whether that bench exists and what its
-last run gave; the run is named in the README's table of results.
+Before design work started the plan was read against the specification case by case, and a second
+set of cases came later from the plan alone. Each row below is a case that failed on paper, what was
+changed, and the bench that covers it now, with whether that bench exists and what its last run
+gave. The runs are named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ last run gave; the run is named in the README's table of results.
      - Catches hold X between 0.3 and 0.65 V with matched copies on Y. The column rows are
        measured over the integration windows of full-scale conversions, and the sign benches run
        every case after full-scale conversions of both signs.
-     - column_low, column_high, sign_low, sign_high: STATUS_R1
+     - column_low, column_high, sign_low, sign_high: benches exist. At tt column_low gives 5.4 mV and both sign benches no wrong decision; column_high gives 33.5 mV against 15 and is open (design note "Column voltage in the high range misses 15 mV")
    * - R2
      - A mirror matched for the sign budget has a gate time constant of 12 to 24 ns at the bottom
        of the high range against a 30 ns RST, leaving 60 to 450 nA of error against a 300 nA step.
@@ -31,14 +31,14 @@ last run gave; the run is named in the README's table of results.
      - Separate gate-selected pairs for the two ranges share the cascodes, idle gates parked at
        VSS. Each pair settles in under a fifth of RST at the lowest current of its range
        (block deck: 47 and 5.2 ns at tt), which set the pedestals at 1.5 and 8 uA.
-     - sign_high at every corner, both histories: STATUS_R2
+     - sign_high at every corner, both histories: bench exists; no wrong decision at tt, ss and ff without mismatch
    * - R3
      - A simple mirror sees D at 0.55 to 0.6 V and X at 0.4 V. The Early effect gives a gain error
        that leaves 199 nA after trim against a 300 nA step, and D's drift adds 8 nA (low).
      - major
      - Low-voltage cascode mirror holding both drains at one voltage (0.10 to 0.16 V in the block
        deck, gain error under 0.35% over V(X) from 0.3 to 0.65 V).
-     - sign_high; offset_low at 0 and 70 C: STATUS_R3
+     - sign_high; offset_low at 0 and 70 C: benches exist; sign_high has no wrong decision at tt, ss and ff; offset_low at 0 and 70 C runs in the whole sign-off
    * - R4
      - The sign budget had no line for the mirror's gain error, which alone takes the 30 nA step.
      - major
@@ -51,7 +51,7 @@ last run gave; the run is named in the README's table of results.
        and the OTA load leaves saturation.
      - major
      - pfet_01v8_lvt cascode in its own n-well tied to its column.
-     - column_high and loop_high at ss: STATUS_R5
+     - column_high and loop_high at ss: benches exist; loop_high gives 74 deg at ss and column_high misses at ss (63.5 mV), see R1
    * - R6
      - A RANGE edge 300 ns into a low-range window puts 45 fC of high-range charge on X and the
        wrong decision leaves with VALID high.
@@ -59,7 +59,7 @@ last run gave; the run is named in the README's table of results.
      - The sequencer registers RANGE and the code at the start of RST only, holds VALID low for the
        conversion under way and the next (and at least 2 us, case 3 below), and holds RST while
        RST_N is low.
-     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: STATUS_R6
+     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: bench and testbench exist and pass (function at tt: no wrong decision in 64)
    * - R7
      - The sequencer's power (about 70 uW at 100 MHz) was left out of the power rows.
      - major
@@ -74,7 +74,7 @@ last run gave; the run is named in the README's table of results.
      - Catches bound the excursion, S_EQ zeroes X - Y, VRST is a symmetrical OTA buffer that
        sinks and sources, with 3.2 pF of MIM decoupling, and the cascoded mirror makes MN2
        insensitive to the common mode left over.
-     - sign_high, both histories: STATUS_R8
+     - sign_high, both histories: bench exists; no wrong decision at tt, ss and ff without mismatch
    * - 1
      - No pin tells the array when RST starts, so benches that watch the internal RST pass while a
        real array could apply its currents late and get the old sign with VALID high.
@@ -83,7 +83,7 @@ last run gave; the run is named in the README's table of results.
        the edge at which LOAD rises, so at LOAD's rising edge they hold the previous conversion's
        result. The bench stimulus applies new currents at LOAD's rising edge and watches nothing
        inside the IP.
-     - every channel bench; tb_seq checks LOAD against RST and the DOUT/VALID edge: STATUS_C1
+     - every channel bench; tb_seq checks LOAD against RST and the DOUT/VALID edge: exists and passes at tt
    * - 2
      - A sign bench that searches the code at its own corner hides the drift, and sign_high can pass
        at ss, 1.62 V, 0 C with 340 nA of real error.
@@ -91,7 +91,7 @@ last run gave; the run is named in the README's table of results.
      - Both sign benches search the code at 27 C and 1.8 V for the same process corner and die,
        then hold it while the cases run at the corner's supply and temperature, as the offset
        benches do.
-     - sign_low, sign_high (bench/lib/trim_search.sp): STATUS_C2
+     - sign_low, sign_high (bench/lib/trim_search.sp): exists; both sign benches give no wrong decision at tt
    * - 3
      - After a change to the high range VALID returns in 100 to 200 ns, before the pedestal and
        DAC references settle (a 0.5 us time constant, 1.6 us to settle).

@@ -31,7 +31,36 @@ Every figure below comes from the schematic transistors (no layout exists yet), 
 in its row, on this commit's circuit. The specification's limits are in signoff/boas.limits.toml;
 unmet and unbuilt items are listed in signoff/pending.
 
-RESULTS_TABLE
+Figures at tt come from `signoff sim signoff/boas.toml BENCH --corner tt --samples 0` runs of
+2026-12-19 (nominal devices, no mismatch); ss and ff from the same command with `--corner ss` or
+`--corner ff`; "mismatch" from `signoff sim signoff/boas.toml BENCH --corner tt`, six fixed-seed
+samples at each of the four supply and temperature conditions of the row. `make test` runs them all
+again at every corner and prints the table of the whole sign-off.
+
+| Row | Limit | tt | ss | ff | Mismatch | Status |
+|---|---|---|---|---|---|---|
+| function, wrong decisions | 0 | 0 of 64 | | | | met |
+| sign_low, wrong decisions at 3% | 0 | 0 of 83 | 0 of 83 | 0 of 83 | | met |
+| sign_high, wrong decisions at 3% | 0 | 0 of 83 | 0 of 83 | 0 of 83 | | met |
+| offset_low, residual after trim | 15 nA | 1 nA | 4.5 nA | 1.5 nA | -64 to 9 nA, 12 of 24 outside | open |
+| offset_high, residual after trim | 150 nA | 0 nA | 15 nA | 0 nA | -640 to 320 nA, 14 of 24 outside | open |
+| column_low, column voltage change | 15 mV | 5.4 mV | 5.4 mV | 6.7 mV | | met |
+| column_high, column voltage change | 15 mV | 33.5 mV | 63.5 mV | 36.5 mV | | open |
+| loop_low, phase margin | 50 deg | 67.6 deg | 71.5 deg | 63.1 deg | | met |
+| loop_high, phase margin | 50 deg | 60.6 deg | 74.2 deg | 53.2 deg | | met |
+| power_low | 20 uW | 19.6 uW | | | | met |
+| power_high | 110 uW | 88.0 uW | | | | met |
+| noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | | met |
+| model_threshold | 3 nA | | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | | not built |
+
+The ss and ff figures of the offset rows are without mismatch, at the corner's own supply and
+temperature after a trim at 27 C and 1.8 V. The ss and ff figures of sign_high and the offset rows came from runs at a 2 ns
+maximum time step, before those benches moved to 5 ns, on the same circuit (a tt offset_high sample
+gave the same figure at both steps).
+The offset rows fail with mismatch because the untrimmed offset of half the samples is beyond the
+trim span; the high-range column voltage does not settle within RST. Both are open in
+signoff/pending with their reasons.
 
 ## Pins
 
