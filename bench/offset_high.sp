@@ -6,7 +6,7 @@ BOAS high-range residual offset after trim, mid-scale common mode
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_step = 5n
+set t_step = 2n
 set rsel_v = 1.8
 set t_trim = 1.6u
 set t_search = 1.5u

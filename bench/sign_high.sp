@@ -6,7 +6,7 @@ BOAS high-range sign at 3% of full scale over the common-mode range, 10 MS/s
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_step = 5n
+set t_step = 2n
 set rsel_v = 1.8
 set t_trim = 1.6u
 set t_sign = 8.8u

@@ -22,13 +22,14 @@ found once for each range at 27 C and 1.8 V and then held from 0 to 70 C and 1.6
 Each column is held at VREF (0.8 V) by a regulated-cascode clamp. Clamp P's current goes through a
 low-voltage cascode mirror that pulls it out of the integration node X, while clamp N pushes its
 current straight into X, so X integrates I_N - I_P for 600 ns (low) or 60 ns (high). A 3% difference of
-full scale moves X by about 18 mV. The latch compares X with the hold node Y, and the sequencer
-captures the decision into DOUT.
+full scale moves X by about 12 mV: the plan's 18 mV on 1 pF, less what the catches and the latch add
+to X (about 0.4 pF). The latch compares X with the hold node Y, and the sequencer captures the
+decision into DOUT.
 
 ## Results
 
-Every figure below comes from the schematic transistors (no layout exists yet), from the run named
-in its row, on this commit's circuit. The specification's limits are in signoff/boas.limits.toml;
+Every figure below comes from the schematic transistors (no layout exists yet), from the runs named
+below, on this commit's circuit. The specification's limits are in signoff/boas.limits.toml;
 unmet and unbuilt items are listed in signoff/pending.
 
 Figures at tt come from `signoff sim signoff/boas.toml BENCH --corner tt --samples 0` runs of
@@ -55,9 +56,12 @@ again at every corner and prints the table of the whole sign-off.
 | logic_bench, logic_reset, flow rows | | | | | | not built |
 
 The ss and ff figures of the offset rows are without mismatch, at the corner's own supply and
-temperature after a trim at 27 C and 1.8 V. The ss and ff figures of sign_high and the offset rows came from runs at a 2 ns
-maximum time step, before those benches moved to 5 ns, on the same circuit (a tt offset_high sample
-gave the same figure at both steps).
+temperature after a trim at 27 C and 1.8 V. The low-range channel benches step at 5 ns at most and
+the high-range ones at 2 ns (design note "A 5 ns time step was too coarse for the high-range sign
+bench"). The whole sign-off (`make test` in a fresh clone, 2026-12-20, with the high-range benches
+then at 5 ns) gave offset_low from -64 to 9 nA over 72 runs at the three corners (36 outside the
+limit) and offset_high from -640 to 320 nA (39 outside).
+
 The offset rows fail with mismatch because the untrimmed offset of half the samples is beyond the
 trim span; the high-range column voltage does not settle within RST. Both are open in
 signoff/pending with their reasons.
