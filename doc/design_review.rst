@@ -38,7 +38,7 @@ gave. The runs are named in the README's table of results.
      - major
      - Low-voltage cascode mirror holding both drains at one voltage (0.10 to 0.16 V in the block
        deck, gain error under 0.35% over V(X) from 0.3 to 0.65 V).
-     - sign_high; offset_low at 0 and 70 C: benches exist; sign_high has no wrong decision at tt, ss and ff; offset_low at 0 and 70 C runs in the whole sign-off
+     - sign_high; offset_low at 0 and 70 C: benches exist; sign_high has no wrong decision at tt, ss and ff; offset_low gives 1 to 4.5 nA over the corners without mismatch and fails with mismatch (open, signoff/pending)
    * - R4
      - The sign budget had no line for the mirror's gain error, which alone takes the 30 nA step.
      - major
@@ -57,7 +57,8 @@ gave. The runs are named in the README's table of results.
        wrong decision leaves with VALID high.
      - major
      - The sequencer registers RANGE and the code at the start of RST only, holds VALID low for the
-       conversion under way and the next (and at least 2 us, case 3 below), and holds RST while
+       conversion under way and the next (after a range change also for at least 2 us, case 3
+       below), and holds RST while
        RST_N is low.
      - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: bench and testbench exist and pass (function at tt: no wrong decision in 64)
    * - R7

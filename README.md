@@ -58,9 +58,10 @@ again at every corner and prints the table of the whole sign-off.
 The ss and ff figures of the offset rows are without mismatch, at the corner's own supply and
 temperature after a trim at 27 C and 1.8 V. The low-range channel benches step at 5 ns at most and
 the high-range ones at 2 ns (design note "A 5 ns time step was too coarse for the high-range sign
-bench"). The whole sign-off (`make test` in a fresh clone, 2026-12-20, with the high-range benches
-then at 5 ns) gave offset_low from -64 to 9 nA over 72 runs at the three corners (36 outside the
-limit) and offset_high from -640 to 320 nA (39 outside).
+bench"). The whole sign-off (`make test` in a fresh clone of this circuit, started 2026-12-20 00:27 UTC, 34
+minutes on 8 cores) ended SIGNOFF OPEN. Over its three corners it gave offset_low from -64 to 9 nA
+(36 of 72 runs outside the limit), offset_high from -640 to 320 nA (38 of 72 outside) and column_high
+from 33.5 to 63.5 mV, and met every other transistor row above.
 
 The offset rows fail with mismatch because the untrimmed offset of half the samples is beyond the
 trim span; the high-range column voltage does not settle within RST. Both are open in
