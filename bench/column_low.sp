@@ -1,4 +1,4 @@
-BOAS low-range column voltage over integration windows at 20 nA and 1 uA, both columns and mixed cases
+BOAS low-range column voltage over integration windows from 20 nA to 1 uA, and X - Y at the strobe for equal inputs
 .include ip/boas_core.spice
 .include bench/lib/column.sp
 .include bench/lib/channel.sp
@@ -6,15 +6,27 @@ BOAS low-range column voltage over integration windows at 20 nA and 1 uA, both c
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_col = 12u
+set t_col = 16u
 set t_from = 3.1u
 alter vm2 dc=1.8
 alter vrsel dc=0
-save res_done loada xrig.colp xrig.coln
+save res_done loada xrig.colp xrig.coln xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
++ xrig.ctrlp xrig.ctrln vdd
 tran 5n $t_col
 let colp_v = v(xrig.colp)
 let coln_v = v(xrig.coln)
 let load_v = v(loada)
+let latch_v = v(xrig.xchan.latch)/v(vdd)
+let xy_v = v(xrig.xchan.xcore.x) - v(xrig.xchan.xcore.y)
+let cmd_v = v(xrig.ctrlp) - v(xrig.ctrln)
 .endc
 .include bench/lib/column_window.sp
+.control
+.include bench/lib/strobe_history.sp
+if xy_count gt 0
+  echo "xy_equal_mv = $&xy_worst"
+else
+  echo "no strobe of equal inputs after a full-scale conversion, no X - Y figure"
+end
+.endc
 .end

@@ -10,15 +10,18 @@ set t_step = 5n
 set t_func = 45u
 alter vm1 dc=1.8
 alter vm0 dc=1.8
-save res_done res_err res_nconv res_trim
+save res_done res_err res_nconv res_cases res_trim
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_func + 20n
 tran $t_step $&t_run
 meas tran func_done find v(res_done) at=$t_func
 meas tran wrong find v(res_err) at=$t_func
-meas tran judged find v(res_nconv) at=$t_func
+meas tran decisions find v(res_nconv) at=$t_func
+meas tran cases find v(res_cases) at=$t_func
 if func_done gt 0.5
   echo "errors = $&wrong"
+  echo "sign_cases = $&cases"
+  echo "decisions = $&decisions"
 else
   echo "function sequence did not finish, no figure"
 end

@@ -9,7 +9,7 @@ BOAS low-range residual offset after trim, mid-scale common mode
 set t_step = 5n
 set rsel_v = 0
 set t_trim = 12u
-set t_search = 12u
+set t_search = 14.5u
 set lsb_na = 0.5
 .endc
 .include bench/lib/trim_search.sp

@@ -6,12 +6,12 @@ BOAS high-range power without the column currents, ten conversions at mid-scale,
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_from = 0.4u
+set t_from = 2.4u
 alter vm2 dc=1.8
 alter vm0 dc=1.8
 alter vrsel dc=1.8
 save res_done loada vdd vdd#branch
-tran 2n 1.6u
+tran 2n 3.6u
 let vdd_i = i(vdd)
 let load_v = v(loada)
 let vdd_now = v(vdd)

@@ -124,9 +124,9 @@ module boas_seq #(
 
     // settling mask
     // mask counts CLK cycles down, by ten a tick in the low range. A conversion is clean when it starts with the
-    // mask run out and is neither the first nor the second since the event. Only a range change loads the mask:
-    // the pedestal and DAC references need MASK_CYCLES to settle then, while after a reset release the biases
-    // have been running all along.
+    // mask run out and is neither the first nor the second since the event. A range change loads the mask,
+    // because the pedestal and DAC references need MASK_CYCLES to settle then. The core runs the low range
+    // during reset, so a release with RANGE high is a range change too.
     logic [MASK_BITS-1:0] mask;
     logic [MASK_BITS-1:0] mask_left;
     logic [MASK_BITS-1:0] tick_weight;
@@ -147,7 +147,7 @@ module boas_seq #(
         end else if (start) begin
             valid <= clean;
             if (event_now) begin
-                mask   <= started ? MASK_BITS'(MASK_CYCLES) : '0;
+                mask   <= started || range_sync ? MASK_BITS'(MASK_CYCLES) : '0;
                 second <= 1'b1;
                 clean  <= 1'b0;
             end else begin

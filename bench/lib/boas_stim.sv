@@ -5,7 +5,8 @@
 module boas_stim #(
     parameter int MASK_CYCLES       = 200,
     parameter int RESET_CYCLES      = 20,
-    parameter int RANGE_EDGE_CYCLES = 37
+    parameter int RANGE_EDGE_CYCLES = 37,
+    parameter int TRIM_SPLIT        = 5
 ) (
     input  logic        clk,
     input  logic        load,
@@ -23,9 +24,10 @@ module boas_stim #(
     output logic        scale_high,
     output logic        res_done,
     output logic [9:0]  res_err,
-    output logic [7:0]  res_thr,
+    output logic [9:0]  res_thr,
     output logic [4:0]  res_trim,
-    output logic [9:0]  res_nconv
+    output logic [9:0]  res_nconv,
+    output logic [7:0]  res_cases
 );
 
     // modes
@@ -66,6 +68,7 @@ module boas_stim #(
         logic [15:0] n;
         logic        expect_p;
         logic        judged;
+        logic        sign_case;
     } entry_t;
 
     function automatic entry_t make_entry(input int p, input int n, input bit judged);
@@ -74,6 +77,7 @@ module boas_stim #(
         e.n        = 16'(n);
         e.expect_p = p > n;
         e.judged   = judged;
+        e.sign_case = judged && (p > n ? p - n : n - p) <= 2 * HALF_CASE;
         return e;
     endfunction
 
@@ -83,7 +87,7 @@ module boas_stim #(
             LIST_SIX:    return 12;
             LIST_OVER:   return 4;
             LIST_TWO:    return 4;
-            LIST_COLUMN: return 8;
+            LIST_COLUMN: return 12;
             default:     return 12;
         endcase
     endfunction
@@ -130,13 +134,13 @@ module boas_stim #(
             end
             LIST_TWO:
                 return opposite_pair(MID, index < 2, second);
-            LIST_COLUMN:
-                case (index % 4)
-                    0:       return make_entry(BOTTOM, BOTTOM, 1'b0);
-                    1:       return make_entry(FULL, FULL, 1'b0);
-                    2:       return make_entry(BOTTOM, FULL, 1'b0);
-                    default: return make_entry(FULL, BOTTOM, 1'b0);
-                endcase
+            // every full-scale step on each column, and equal inputs at the bottom, middle and top
+            // after a full-scale conversion of each sign
+            LIST_COLUMN: begin
+                if (!second) return index % 4 == 0 ? make_entry(FULL, BOTTOM, 1'b0) : make_entry(BOTTOM, FULL, 1'b0);
+                cm = index < 4 ? MID : index < 8 ? BOTTOM : FULL;
+                return make_entry(cm, cm, 1'b0);
+            end
             default:
                 return make_entry(MID, MID, 1'b0);
         endcase
@@ -222,6 +226,9 @@ module boas_stim #(
     bit          range_wait = 1'b0;
     logic        search_range = 1'b0;
 
+    // currents between steps, the threshold pair once an offset search has ended
+    logic [15:0] hold_p = 16'(MID), hold_n = 16'(MID);
+
     // settling watchdog after a reset release or a range change
     // VALID must first be seen low and then high within the mask plus three conversions of the new range.
     bit          awaiting = 1'b0;
@@ -232,14 +239,14 @@ module boas_stim #(
     // the conversion that ended at this edge and the one that starts
     logic [15:0] run_p = '0, run_n = '0;
     logic [4:0]  run_trim = '0;
-    logic        run_expect = 1'b0, run_judged = 1'b0, run_scale = 1'b0;
+    logic        run_expect = 1'b0, run_judged = 1'b0, run_case = 1'b0, run_scale = 1'b0;
     logic [15:0] next_p, next_n;
-    logic        next_expect, next_judged;
+    logic        next_expect, next_judged, next_case;
     logic [4:0]  start_trim;
     logic [4:0]  next_trim_lo, next_trim_hi;
     logic        next_range_goal;
     bit          known, usable, applied, started_now;
-    int          errors = 0, decisions = 0;
+    int          errors = 0, decisions = 0, cases = 0;
     entry_t      entry;
 
     initial begin
@@ -252,6 +259,7 @@ module boas_stim #(
         res_err    = '0;
         res_thr    = '0;
         res_nconv  = '0;
+        res_cases  = '0;
     end
 
     function automatic int period_of(input logic high_range);
@@ -293,11 +301,13 @@ module boas_stim #(
             next_n        = 16'(MID);
             next_expect   = 1'b0;
             next_judged   = 1'b0;
+            next_case    = 1'b0;
         end else begin
             // the result of the conversion that ends here
             known = (^{valid, dout}) !== 1'bx;
             if (!known) errors++;
             if (known && valid) decisions++;
+            if (run_case) cases++;
             if (run_judged && (!known || !valid || dout != run_expect)) errors++;
             if (cfg_mode == MODE_FUNCTION && known && valid)
                 $display("decision: I_P %0d, I_N %0d (LSB %s), DOUT %0d%s", run_p, run_n,
@@ -318,10 +328,11 @@ module boas_stim #(
             end
 
             // plan steps, several in one edge when a step ends here
-            next_p      = 16'(MID);
-            next_n      = 16'(MID);
+            next_p      = hold_p;
+            next_n      = hold_n;
             next_expect = 1'b0;
             next_judged = 1'b0;
+            next_case  = 1'b0;
             applied     = 1'b0;
             for (int guard = 0; guard < 4 && !applied; guard++) begin
                 {op, arg} = plan_step(cfg_mode, cfg_range, plan_index);
@@ -335,8 +346,8 @@ module boas_stim #(
                             candidate  = 0;
                             stalled    = 0;
                         end else begin
-                            usable = known && valid && !awaiting && run_p == 16'(MID) && run_n == 16'(MID)
-                                     && run_trim == trim_pins(candidate);
+                            usable = known && valid && !awaiting && run_p == 16'(MID - TRIM_SPLIT)
+                                     && run_n == 16'(MID + TRIM_SPLIT) && run_trim == trim_pins(candidate);
                             if (usable) begin
                                 stalled = 0;
                                 if (dout) search_lo = candidate + 1;
@@ -353,6 +364,8 @@ module boas_stim #(
                         if (search_range) next_trim_hi = trim_pins(search_lo < search_hi ? candidate : search_lo);
                         else              next_trim_lo = trim_pins(search_lo < search_hi ? candidate : search_lo);
                         if (search_lo < search_hi) begin
+                            next_p  = 16'(MID - TRIM_SPLIT);
+                            next_n  = 16'(MID + TRIM_SPLIT);
                             applied = 1'b1;
                         end else begin
                             plan_index++;
@@ -363,8 +376,8 @@ module boas_stim #(
                     OP_OFFSET: begin
                         if (!op_entered) begin
                             op_entered = 1'b1;
-                            search_lo  = -128;
-                            search_hi  = 127;
+                            search_lo  = -512;
+                            search_hi  = 511;
                             candidate  = (search_lo + search_hi) >>> 1;
                             stalled    = 0;
                         end else begin
@@ -388,7 +401,11 @@ module boas_stim #(
                             next_n  = 16'(MID - candidate);
                             applied = 1'b1;
                         end else begin
-                            res_thr <= 8'(search_lo);
+                            res_thr <= 10'(search_lo);
+                            hold_p  = 16'(MID + search_lo);
+                            hold_n  = 16'(MID - search_lo);
+                            next_p  = hold_p;
+                            next_n  = hold_n;
                             plan_index++;
                             op_entered = 1'b0;
                         end
@@ -407,6 +424,7 @@ module boas_stim #(
                             next_n      = entry.n;
                             next_expect = entry.expect_p;
                             next_judged = entry.judged;
+                            next_case  = entry.sign_case;
                             list_index++;
                             applied = 1'b1;
                         end else begin
@@ -459,6 +477,7 @@ module boas_stim #(
         run_trim   = start_trim;
         run_expect = next_expect;
         run_judged = next_judged;
+        run_case  = next_case;
         run_scale  = started_now ? next_range_goal : range_pin;
 
         code_p     <= next_p;
@@ -469,6 +488,7 @@ module boas_stim #(
         range_goal <= next_range_goal;
         res_err    <= errors > 1023 ? 10'd1023 : 10'(errors);
         res_nconv  <= decisions > 1023 ? 10'd1023 : 10'(decisions);
+        res_cases  <= cases > 255 ? 8'd255 : 8'(cases);
     end
 
     assign res_trim = trim_value(cfg_range ? trim_hi : trim_lo);

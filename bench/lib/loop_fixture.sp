@@ -11,8 +11,8 @@ VCTRLP CTRLP 0 0.02
 VCTRLN CTRLN 0 0.02
 
 XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST boas_bias
-XCOLP COLP VCOL VREF CTRLP boas_column
-XCOLN COLN VCOL VREF CTRLN boas_column
+XCOLP COLP VCOL CTRLP boas_column
+XCOLN COLN VCOL CTRLN boas_column
 VINJP SENSEP COLP DC 0 AC 0
 VINJN SENSEN COLN DC 0 AC 0
 XCLP VDD 0 COLP SENSEP D VREF VBTAIL VBPEDL VBPEDH boas_clamp

@@ -1,7 +1,7 @@
 * Test rig: the BOAS channel between two array columns, with its clock, references and stimulus
 * The deck owns the supplies (VDD, VCOL) and the mode and preset levels of the stimulus.
 .subckt boas_rig VDD VCOL MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV
++ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
 
 * chip reference, 0.8 V through the reference's 500 Ohm output
 VREFS VREFS 0 0.8
@@ -19,8 +19,8 @@ ACLK CLKC CLK OSC100
 + rise_delay=1p fall_delay=1p)
 
 * columns, currents measured through 0 V sources
-XCOLP COLPA VCOL VREF CTRLP boas_column
-XCOLN COLNA VCOL VREF CTRLN boas_column
+XCOLP COLPA VCOL CTRLP boas_column
+XCOLN COLNA VCOL CTRLN boas_column
 VMP COLPA COLP 0
 VMN COLNA COLN 0
 
@@ -28,7 +28,7 @@ XCHAN VDD 0 COLP COLN VREF IBIAS CLK RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 T
 + DOUT VALID LOAD boas_channel
 
 XSTIM CLK LOAD DOUT VALID RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
-+ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV
++ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
 + boas_stim
 
 * load as an analog level for window measurements

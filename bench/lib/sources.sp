@@ -12,4 +12,4 @@ VP1 PRE1 0 0
 VP0 PRE0 0 0
 BTEMP TSENSE 0 V=temper
 XRIG VDD VCOL MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV boas_rig
++ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES boas_rig

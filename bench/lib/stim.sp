@@ -1,7 +1,7 @@
 * Bench stimulus: search logic cosimulated through Verilator, column targets and results as voltages
 .subckt boas_stim CLK LOAD DOUT VALID RST_N RANGE TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0
 + TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV
++ CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
 
 * mode and preset levels, 0 or 1.8 V
 ASET [MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0] [M2 M1 M0 RS P4 P3 P2 P1 P0] STIM_LEVEL
@@ -12,8 +12,8 @@ ASTIM [CLK LOAD DOUT VALID M2 M1 M0 RS P4 P3 P2 P1 P0]
 + [CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
 + CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
 + RST_N RANGE TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
-+ SCALE DONE E9 E8 E7 E6 E5 E4 E3 E2 E1 E0
-+ T7 T6 T5 T4 T3 T2 T1 T0 R4 R3 R2 R1 R0 N9 N8 N7 N6 N5 N4 N3 N2 N1 N0] STIM_LOGIC
++ SCALE DONE E9 E8 E7 E6 E5 E4 E3 E2 E1 E0 K7 K6 K5 K4 K3 K2 K1 K0
++ T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 R4 R3 R2 R1 R0 N9 N8 N7 N6 N5 N4 N3 N2 N1 N0] STIM_LOGIC
 .model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/boas_stim.so" delay=0.1n irreversible=2)
 
 * words as sums of weighted bits on real nodes
@@ -69,7 +69,9 @@ AWORDT3 T3 NULL WORDT STIM_BIT3
 AWORDT4 T4 NULL WORDT STIM_BIT4
 AWORDT5 T5 NULL WORDT STIM_BIT5
 AWORDT6 T6 NULL WORDT STIM_BIT6
-AWORDT7 T7 NULL WORDT STIM_SIGN7
+AWORDT7 T7 NULL WORDT STIM_BIT7
+AWORDT8 T8 NULL WORDT STIM_BIT8
+AWORDT9 T9 NULL WORDT STIM_SIGN9
 AWORDR0 R0 NULL WORDR STIM_BIT0
 AWORDR1 R1 NULL WORDR STIM_BIT1
 AWORDR2 R2 NULL WORDR STIM_BIT2
@@ -86,6 +88,14 @@ AWORDC7 N7 NULL WORDC STIM_BIT7
 AWORDC8 N8 NULL WORDC STIM_BIT8
 AWORDC9 N9 NULL WORDC STIM_BIT9
 ADONEW DONE NULL WORDD STIM_BIT0
+AWORDK0 K0 NULL WORDK STIM_BIT0
+AWORDK1 K1 NULL WORDK STIM_BIT1
+AWORDK2 K2 NULL WORDK STIM_BIT2
+AWORDK3 K3 NULL WORDK STIM_BIT3
+AWORDK4 K4 NULL WORDK STIM_BIT4
+AWORDK5 K5 NULL WORDK STIM_BIT5
+AWORDK6 K6 NULL WORDK STIM_BIT6
+AWORDK7 K7 NULL WORDK STIM_BIT7
 .model STIM_BIT0 d_to_real(zero=0 one=1 delay=1p)
 .model STIM_BIT1 d_to_real(zero=0 one=2 delay=1p)
 .model STIM_BIT2 d_to_real(zero=0 one=4 delay=1p)
@@ -102,7 +112,7 @@ ADONEW DONE NULL WORDD STIM_BIT0
 .model STIM_BIT13 d_to_real(zero=0 one=8192 delay=1p)
 .model STIM_BIT14 d_to_real(zero=0 one=16384 delay=1p)
 .model STIM_BIT15 d_to_real(zero=0 one=32768 delay=1p)
-.model STIM_SIGN7 d_to_real(zero=0 one=-128 delay=1p)
+.model STIM_SIGN9 d_to_real(zero=0 one=-512 delay=1p)
 .model STIM_SIGN4 d_to_real(zero=0 one=-16 delay=1p)
 
 * words as voltages, 1 V a unit
@@ -113,6 +123,7 @@ AVE WORDE RES_ERR STIM_VOLT
 AVT WORDT RES_THR STIM_VOLT
 AVR WORDR RES_TRIM STIM_VOLT
 AVC WORDC RES_NCONV STIM_VOLT
+AVK WORDK RES_CASES STIM_VOLT
 .model STIM_VOLT real_to_v(gain=1 transition_time=0.2n)
 ASCALE [SCALE] [VSCALE] STIM_SCALE
 .model STIM_SCALE dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=0.2n t_fall=0.2n)

@@ -1,5 +1,5 @@
 * Ideal comparator in place of boas_core, for the cosimulation test of the sequencer and stimulus only
-* Input offset 10.25 nA (low range) or 150 nA (high range) toward COLP, trim LSB 4 nA or 40 nA.
+* Input offset 10.25 nA (low range) or 150 nA (high range) toward COLP, trim LSB 5 nA or 50 nA.
 .subckt boas_core VDD VSS COLP COLN VREF IBIAS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST LATCH CMP
 
 * columns held at VREF, currents read through 0 V sources
@@ -11,7 +11,7 @@ RRST RST VSS 1meg
 * decision level, 1 V per nA: I_P - I_N + offset, less the trim current (TRIM4 steers it to COLN)
 BDIFF DIFF VSS V=1e9*(I(VSP) - I(VSN)
 + + (V(RANGE,VSS) > 0.5*V(VDD,VSS) ? 150n : 10.25n)
-+ - ((V(TRIM4,VSS) > 0.5*V(VDD,VSS)) ? 1 : -1) * (V(RANGE,VSS) > 0.5*V(VDD,VSS) ? 40n : 4n)
++ - ((V(TRIM4,VSS) > 0.5*V(VDD,VSS)) ? 1 : -1) * (V(RANGE,VSS) > 0.5*V(VDD,VSS) ? 50n : 5n)
 + * ((V(TRIM3,VSS) > 0.5*V(VDD,VSS) ? 8 : 0) + (V(TRIM2,VSS) > 0.5*V(VDD,VSS) ? 4 : 0)
 + + (V(TRIM1,VSS) > 0.5*V(VDD,VSS) ? 2 : 0) + (V(TRIM0,VSS) > 0.5*V(VDD,VSS) ? 1 : 0)))
 RDIFF DIFF VSS 1meg

@@ -19,7 +19,7 @@ GCOLN 0 COLN CTRLN 0 1u
 XCHAN VDD 0 COLP COLN VREF IBIAS CLK RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
 + DOUT VALID LOAD boas_channel
 XSTIM CLK LOAD DOUT VALID RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
-+ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV
++ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
 + boas_stim
 
 * first run: trim search in the high range
@@ -39,31 +39,33 @@ set trim_ok = 0
 set offset_ok = 0
 save res_done res_err res_thr res_trim res_nconv ctrlp ctrln
 
-* The fake core's offset is 150 nA toward COLP in the high range, so d = ceil(150 / 40) = 4.
+* The fake core's offset is 150 nA toward COLP in the high range. With I_P 25 nA below I_N the search
+* ends at the smallest d with 150 - 25 - 50 d <= 0, which is 3.
 tran 2n 10u
 rusage trantime
 meas tran trim_done find v(res_done) at=10u
 meas tran trim_code find v(res_trim) at=10u
 meas tran trim_errors find v(res_err) at=10u
 meas tran trim_time when v(res_done)=0.5 rise=1
+* I_P during the search is 5 codes below mid-scale, 2035 codes of 2.5 nA
 meas tran mid_high find v(ctrlp) at=1u
-let ok = abs(trim_done - 1) lt 0.01 and abs(trim_code - 4) lt 0.01 and abs(trim_errors) lt 0.01 and abs(mid_high - 5.1) lt 1e-3
+let ok = abs(trim_done - 1) lt 0.01 and abs(trim_code - 3) lt 0.01 and abs(trim_errors) lt 0.01 and abs(mid_high - 5.0875) lt 1e-3
 set trim_ok = $&ok
 
-* Low range, preset d = -3 adds 12 nA to COLP, offset 10.25 nA: 2 t 0.25 nA + 22.25 nA > 0 from t = -44.
+* Low range, preset d = -3 adds 15 nA to COLP, offset 10.25 nA: 2 t 0.25 nA + 25.25 nA > 0 from t = -50.
 alter vm0 dc=1.8
 alter vrsel dc=0
 alter vp1 dc=1.8
 alter vp0 dc=1.8
-tran 2n 11u
+tran 2n 13u
 rusage trantime
-meas tran offset_done find v(res_done) at=11u
-meas tran threshold find v(res_thr) at=11u
-meas tran offset_errors find v(res_err) at=11u
+meas tran offset_done find v(res_done) at=13u
+meas tran threshold find v(res_thr) at=13u
+meas tran offset_errors find v(res_err) at=13u
 meas tran offset_time when v(res_done)=0.5 rise=1
-meas tran decisions find v(res_nconv) at=11u
+meas tran decisions find v(res_nconv) at=13u
 meas tran mid_low find v(ctrlp) at=1u
-let ok = abs(offset_done - 1) lt 0.01 and abs(threshold + 44) lt 0.01 and abs(offset_errors) lt 0.01 and abs(mid_low - 0.51) lt 1e-4
+let ok = abs(offset_done - 1) lt 0.01 and abs(threshold + 50) lt 0.01 and abs(offset_errors) lt 0.01 and abs(mid_low - 0.51) lt 1e-4
 set offset_ok = $&ok
 
 echo "trim search $trim_ok, threshold search $offset_ok"

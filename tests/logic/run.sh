@@ -68,7 +68,7 @@ fi
 python3 "$ROOT/tests/logic/flatten_deck.py" "$ROOT/tests/logic/cosim_fake.sp" cosim_fake.sp
 bench "cosim_fake_ngspice" ngspice -b cosim_fake.sp
 grep -E '^(trim_code|threshold|trim_time|offset_time) ' cosim_fake_ngspice.log
-awk '/^Transient analysis time/ { printf "CPU time of run %d (%s): %.2f s\n", ++run, run == 1 ? "10 us, trim search, high range" : "11 us, threshold search, low range", $5 - last; last = $5 }' cosim_fake_ngspice.log
+awk '/^Transient analysis time/ { printf "CPU time of run %d (%s): %.2f s\n", ++run, run == 1 ? "10 us, trim search, high range" : "13 us, threshold search, low range", $5 - last; last = $5 }' cosim_fake_ngspice.log
 
 echo "$passed passed, $failed failed"
 [ $failed = 0 ]

@@ -147,9 +147,10 @@ module tb_seq;
     endtask
 
     function automatic int first_valid_edge(input bit high_range);
-        // conversion k (k = 1 at edge 3) is clean from k = 3: a reset release masks the first two only
+        // conversion k (k = 1 at edge 3) is clean from k = 3: a reset release masks the first two only. In the
+        // high range the release is a range change from the reset state as well, so the mask runs out first.
         int k = 3;
-        if (high_range) return 15 + 10 * (k - 1);
+        if (high_range) return 15 + 10 * ((k - 1) > (MASK + 9) / 10 ? (k - 1) : (MASK + 9) / 10);
         return 3 + 100 * k;
     endfunction
 

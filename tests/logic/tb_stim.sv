@@ -11,7 +11,8 @@ module tb_stim;
     wire  [4:0]  trim_lo, trim_hi, res_trim;
     wire  [15:0] code_p, code_n;
     wire  [9:0]  res_err, res_nconv;
-    wire  [7:0]  res_thr;
+    wire  [7:0]  res_cases;
+    wire  [9:0]  res_thr;
     wire         rst, latch, range_q, dout, valid, load;
     wire  [4:0]  trim_q;
     logic        cmp = 1'b0;
@@ -33,7 +34,7 @@ module tb_stim;
     boas_stim stim (
         .clk, .load(load_seen), .dout(dout_seen), .valid(valid_seen), .mode, .rsel, .preset,
         .rst_n, .range_pin, .trim_lo, .trim_hi, .code_p, .code_n, .scale_high,
-        .res_done, .res_err, .res_thr, .res_trim, .res_nconv
+        .res_done, .res_err, .res_thr, .res_trim, .res_nconv, .res_cases
     );
 
     // the d_cosim wrapper, as ngspice runs it
@@ -54,7 +55,7 @@ module tb_stim;
         conversion++;
         current_p  = code_p * (scale_high ? 2.5 : 0.25);
         current_n  = code_n * (scale_high ? 2.5 : 0.25);
-        trim_na    = trim_q[3:0] * (range_q ? 40.0 : 4.0);
+        trim_na    = trim_q[3:0] * (range_q ? 50.0 : 5.0);
         difference = current_p - current_n + (range_q ? offset_high_na : offset_low_na) + (trim_q[4] ? -trim_na : trim_na);
         #0.5 cmp = difference > 0.0;
         if (scale_high != range_q) scale_mismatch++;
@@ -122,25 +123,26 @@ module tb_stim;
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "trim_low_plus";
 
-        // trim search: d = ceil(offset / step)
+        // trim search with I_P half an LSB below I_N: the code that leaves the offset within half an LSB
         if (scenario == "trim_low_plus") begin
             mode = 0; rsel = 0; offset_low_na = 18.0;
             run(20); expect_clean();
-            check($signed(res_trim) == 5, $sformatf("trim %0d, expected 5", $signed(res_trim)));
-            check(signed_trim(trim_lo) == 5 && trim_hi == 0, "trim pins");
+            check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
+            check(signed_trim(trim_lo) == 4 && trim_hi == 0, "trim pins");
+            check(applied[first_valid_rise] == {16'd2035, 16'd2045}, "search currents not half an LSB apart");
         end else if (scenario == "trim_low_minus") begin
             mode = 0; rsel = 0; offset_low_na = -30.0;
             run(20); expect_clean();
-            check($signed(res_trim) == -7, $sformatf("trim %0d, expected -7", $signed(res_trim)));
+            check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "trim_high_plus") begin
             mode = 0; rsel = 1; offset_high_na = 180.0; offset_low_na = -50.0;
             run(6); expect_clean();
-            check($signed(res_trim) == 5, $sformatf("trim %0d, expected 5", $signed(res_trim)));
-            check(signed_trim(trim_hi) == 5 && trim_lo == 0, "trim pins");
+            check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
+            check(signed_trim(trim_hi) == 4 && trim_lo == 0, "trim pins");
         end else if (scenario == "trim_high_minus") begin
             mode = 0; rsel = 1; offset_high_na = -300.0;
             run(6); expect_clean();
-            check($signed(res_trim) == -7, $sformatf("trim %0d, expected -7", $signed(res_trim)));
+            check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "offset_low_plus37") begin
             // threshold search: the smallest t with I_P - I_N = 2 t LSB decided as I_P > I_N
             mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
@@ -150,9 +152,20 @@ module tb_stim;
             mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = 26.75;
             run(15); expect_clean();
             check(signed_thr() == -53, $sformatf("threshold %0d, expected -53", signed_thr()));
+        end else if (scenario == "offset_low_wide") begin
+            // beyond the trim span, as an untrimmed die can be
+            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = 150.25;
+            run(17); expect_clean();
+            check(signed_thr() == -300, $sformatf("threshold %0d, expected -300", signed_thr()));
+        end else if (scenario == "offset_low_hold") begin
+            // the threshold pair stays on the columns after the search, where the bench measures it
+            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
+            run(20); expect_clean();
+            check(applied[applied.size() - 1] == {16'd2077, 16'd2003}, "threshold pair not held");
+            check(applied[done_rise - 1] == {16'd2077, 16'd2003}, "threshold pair not applied at the end");
         end else if (scenario == "offset_low_preset") begin
-            // preset d = -2 adds 8 nA to COLP
-            mode = 1; rsel = 0; preset = 5'b00010; offset_low_na = -26.25;
+            // preset d = -2 adds 10 nA to COLP
+            mode = 1; rsel = 0; preset = 5'b00010; offset_low_na = -28.25;
             run(15); expect_clean();
             check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
             check(trim_lo == 5'b00010 && $signed(res_trim) == -2, "preset pins");
@@ -161,8 +174,8 @@ module tb_stim;
             run(5); expect_clean();
             check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
         end else if (scenario == "offset_high_preset") begin
-            // preset d = +3 takes 120 nA from the difference
-            mode = 1; rsel = 1; preset = 5'b10011; offset_high_na = 387.5;
+            // preset d = +3 takes 150 nA from the difference
+            mode = 1; rsel = 1; preset = 5'b10011; offset_high_na = 417.5;
             run(5); expect_clean();
             check(signed_thr() == -53, $sformatf("threshold %0d, expected -53", signed_thr()));
             check(trim_hi == 5'b10011 && $signed(res_trim) == 3, "preset pins");
@@ -171,6 +184,7 @@ module tb_stim;
             mode = 2; rsel = 0; preset = 5'b10000;
             run(100); expect_clean();
             check(res_nconv >= 80, $sformatf("only %0d decisions", res_nconv));
+            check(res_cases == 40, $sformatf("%0d judged 3%% cases, expected 40", res_cases));
         end else if (scenario == "sign_high_clean") begin
             mode = 2; rsel = 1; preset = 5'b10000; offset_low_na = 500.0;
             run(15); expect_clean();
@@ -183,7 +197,7 @@ module tb_stim;
             check(res_err == 7, $sformatf("RES_ERR = %0d, expected the 7 injected", res_err));
         end else if (scenario == "sign_high_flips") begin
             mode = 2; rsel = 1; preset = 5'b10000;
-            flips = '{10, 11, 37, 60};
+            flips = '{30, 31, 57, 80};
             run(15);
             check(res_done === 1'b1, "RES_DONE low");
             check(res_err == 4, $sformatf("RES_ERR = %0d, expected the 4 injected", res_err));
@@ -203,13 +217,14 @@ module tb_stim;
             // function: both ranges, range edges, trim in each range
             mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -100.0;
             run(80); expect_clean();
-            check(signed_trim(trim_lo) == 3, $sformatf("low trim %0d, expected 3", signed_trim(trim_lo)));
+            check(signed_trim(trim_lo) == 2, $sformatf("low trim %0d, expected 2", signed_trim(trim_lo)));
             check(signed_trim(trim_hi) == -2, $sformatf("high trim %0d, expected -2", signed_trim(trim_hi)));
             check(range_edges == 2, $sformatf("%0d range edges", range_edges));
             check(range_edge_offsets.size() == 2 && range_edge_offsets[0] == 37 && range_edge_offsets[1] == 7,
                   "range edges not 37 CLK after a LOAD edge");
             check(scale_mismatch == 0, "currents applied with the wrong scale");
             check(range_pin == 1'b0, "not back in the low range");
+            check(res_cases == 18, $sformatf("%0d judged 3%% cases, expected 18", res_cases));
         end else if (scenario == "function_rsel_high") begin
             mode = 3; rsel = 1; offset_low_na = 10.0; offset_high_na = -100.0;
             run(80); expect_clean();
@@ -231,14 +246,15 @@ module tb_stim;
             mode = 4; rsel = 0;
             run(20);
             check(res_done === 1'b1, "RES_DONE low");
-            check(done_rise - first_valid_rise == 8, $sformatf("done %0d conversions after the first valid", done_rise - first_valid_rise));
-            for (int i = 0; i < 8; i++) begin
+            check(done_rise - first_valid_rise == 12, $sformatf("done %0d conversions after the first valid", done_rise - first_valid_rise));
+            for (int i = 0; i < 12; i++) begin
                 logic [31:0] want;
+                int level;
+                level = i < 4 ? 2040 : i < 8 ? 80 : 4000;
                 case (i % 4)
-                    0: want = {16'd80, 16'd80};
-                    1: want = {16'd4000, 16'd4000};
+                    0: want = {16'd4000, 16'd80};
                     2: want = {16'd80, 16'd4000};
-                    default: want = {16'd4000, 16'd80};
+                    default: want = {16'(level), 16'(level)};
                 endcase
                 check(applied[first_valid_rise - 1 + i] == want, $sformatf("column conversion %0d", i));
             end
@@ -280,8 +296,8 @@ module tb_stim;
             $display("FAIL: no scenario %s", scenario);
         end
 
-        $display("tb_stim %s: done %b at %0.2f us, err %0d thr %0d trim %0d nconv %0d, %0d failures", scenario, res_done,
-                 done_time / 1000.0, res_err, signed_thr(), $signed(res_trim), res_nconv, failures);
+        $display("tb_stim %s: done %b at %0.2f us, err %0d thr %0d trim %0d nconv %0d cases %0d, %0d failures", scenario, res_done,
+                 done_time / 1000.0, res_err, signed_thr(), $signed(res_trim), res_nconv, res_cases, failures);
         if (failures == 0) $display("RESULT PASS");
         else $display("RESULT FAIL");
         $finish;

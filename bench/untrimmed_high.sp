@@ -1,0 +1,19 @@
+BOAS high-range offset with the trim code at zero, mid-scale common mode, 27 C and 1.8 V
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.control
+set t_step = 2n
+set t_search = 3.9u
+set lsb_na = 5
+alter vrsel dc=1.8
+* code zero: sign bit set, magnitude zero
+alter vp4 dc=1.8
+set trim_done = 1
+set trim_code = 0
+.endc
+.include bench/lib/offset_search.sp
+.end
