@@ -1,9 +1,11 @@
 # BOAS build and test targets
 
+SHELL := /bin/bash
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM := $(ROOT)/build/cosim
 
-.PHONY: run cosim test test-logic test-own signoff-run clean
+.PHONY: run cosim layout test test-logic test-own signoff-run clean records untrimmed_record sign_mismatch_record \
+	first_valid_after_range overload_record crossed_corners
 
 # the channel at typical, with its decisions
 run: cosim
@@ -11,7 +13,7 @@ run: cosim
 	@grep "decision:" build/run/spec/function/tt/run.log
 
 # what CI runs: every build, the project's own tests, the whole sign-off, and the open items
-test: cosim test-logic test-own signoff-run
+test: cosim layout test-logic test-own signoff-run
 
 # d_cosim libraries
 # vlnggen names the library after its first .v source, so the wrapper is passed through a link of that
@@ -45,15 +47,56 @@ $(COSIM)/boas_stim.so: bench/lib/boas_stim.sv bench/lib/boas_stim_vec.sv
 test-logic: cosim
 	bash tests/logic/run.sh
 
-# measurement fragments of the benches and the block decks
+# measurement fragments of the benches
 test-own:
-	python3 tests/run_tests.py tests/bench tests/blocks
+	python3 tests/run_tests.py tests/bench
 
-# Only SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 with every failing item in signoff/pending,
-# which is printed whatever the verdict.
-signoff-run: cosim
-	status=0; signoff run signoff/boas.toml || status=$$?; \
-	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+# drawn blocks, each by its Magic script from the project root
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	test -f $@ || { cat build/layout/$*.log; echo "$<: no $@"; exit 1; }
+
+# Every configuration in signoff/, one after the other, since each run takes every core. Only SIGNOFF
+# PASS is signed off. SIGNOFF OPEN exits 0 with every failing item in signoff/pending, which is printed
+# whatever the verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff-run: cosim layout
+	status=0; for config in $(CONFIGS); do \
+		echo "--- signoff run $$config"; signoff run $$config || status=$$?; \
+	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# records: sweeps too long for CI, each a signoff sim on bench/records.toml, whose rows carry the
+# project's own limits; every line is kept in build/records/NAME.txt, failures too
+RECORDS := bench/records.toml
+RECORD   = mkdir -p build/records && set -o pipefail && signoff sim $(RECORDS)
+CROSSED := ss_cold_lowrc,ff_hot_lowvdd_highrc,tt_lowrc,tt_highrc
+
+records: untrimmed_record sign_mismatch_record first_valid_after_range overload_record crossed_corners
+
+untrimmed_record: cosim
+	$(RECORD) untrimmed_low untrimmed_high --corner tt --samples 20 --out build/records/$@ | tee build/records/$@.txt
+
+sign_mismatch_record: cosim
+	$(RECORD) sign_low sign_high --corner tt --samples 6 --out build/records/$@ | tee build/records/$@.txt
+
+first_valid_after_range: cosim
+	$(RECORD) function --corner ss --samples 3 --out build/records/$@ | tee build/records/$@.txt
+
+overload_record: cosim
+	$(RECORD) function --corner tt,ss,ff --samples 0 --out build/records/$@ | tee build/records/$@.txt
+
+# the shortest bench of each block, once at each crossed corner
+crossed_corners:
+	$(RECORD) $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/records/$@ | tee build/records/$@.txt
 
 clean:
 	rm -rf build

@@ -20,11 +20,12 @@ XMC1 D CASC DRAIN_IN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.
 XMC2 X CASC DRAIN_OUT VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode bias
-* Two VBP units in series source 0.5 uA. One L=12 diode sets CASC for the high range and a
-* second joins it in the low range, so the drains sit at 0.10 to 0.16 V in both ranges.
+* Two VBP units in series source 0.5 uA. An L=13 diode sets CASC for the high range and an L=12
+* one joins it in the low range, so the drains sit at 0.10 to 0.16 V in both ranges. The longer
+* high-range diode lifts the drains 7 mV at 18.75 uA, ss, 0 C, where L=12 left them at 0.099 V.
 XCASC_SRC1 CASC_MID VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCASC_SRC2 CASC VBP CASC_MID VDD sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCASC_DIODE CASC CASC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCASC_DIODE CASC CASC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCASC_SW CASC RANGE_B CASC_LOW VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCASC_DIODE_LOW CASC_LOW CASC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,28 +1,67 @@
-* BOAS trim DAC: signed binary PMOS current DAC, 4 nA or 40 nA LSB by RANGE
+* BOAS trim DAC: signed binary PMOS current DAC, 5 nA or 50 nA LSB by RANGE
 
 .subckt boas_trimdac VDD VSS COLP COLN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VBN VBP
 
 * reference current
-* Five VBN units in series sink 0.19 uA, so the DAC stays inside its 0.3 uA budget in the
-* low range with all 15 units dumped.
-XREF_SINK1 REF VBN REF_S1 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREF_SINK2 REF_S1 VBN REF_S2 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREF_SINK3 REF_S2 VBN REF_S3 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREF_SINK4 REF_S3 VBN REF_S4 VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREF_SINK5 REF_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Five VBN units in series sink 0.20 uA. At W=2 the stack gave 0.186 uA, so the units are
+* W=2.15, which stays in the model bin of the W=2 bias diode. Half the reference with half the
+* diode saves 0.2 uW in the low range, but took 2.5 us to settle after a RANGE change.
+XREF_SINK1 REF VBN REF_S1 VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
+XREF_SINK2 REF_S1 VBN REF_S2 VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
+XREF_SINK3 REF_S2 VBN REF_S3 VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
+XREF_SINK4 REF_S3 VBN REF_S4 VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
+XREF_SINK5 REF_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
 
 * unit gate
-* The diode is made of unit devices, so a unit carries a fifth of the reference current in
-* the high range and a fiftieth in the low range, at every temperature.
-XDIODE_HIGH REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-XDIODE_LOW LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45
+* The diode is made of unit devices, 4 in the high range and 40 in the low range, so a unit
+* carries 50 nA or 5 nA at every temperature. Each is its own instance and draws its own mismatch.
+XDIODE_HIGH1 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_HIGH2 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_HIGH3 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_HIGH4 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW1 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW2 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW3 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW4 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW5 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW6 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW7 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW8 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW9 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW10 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW11 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW12 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW13 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW14 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW15 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW16 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW17 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW18 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW19 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW20 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW21 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW22 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW23 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW24 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW25 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW26 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW27 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW28 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW29 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW30 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW31 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW32 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW33 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW34 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW35 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIODE_LOW36 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low-range diode switching
-* In the high range the 45 low-range units are kept at the low-range gate voltage by a sink of
+* In the high range the 36 low-range units are kept at the low-range gate voltage by a sink of
 * 0.9 times the reference, their share in the low range. Left unbiased, they made the DAC take
 * more than 3 us to settle after a RANGE change; biased, it takes under 2 us.
 * The gate joins REF through its own switch, so the drain switch's drop does not matter.
-* REF sits 0.66 to 1.1 V over the corners, so the switches are transmission gates.
+* REF sits 0.52 to 1.18 V over the corners, so the switches are transmission gates.
 XRANGE_INV_P RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRANGE_INV_N RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLOW_DRAIN_SW_N LOW_DRAIN RANGE_B REF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,11 +71,11 @@ XLOW_GATE_SW_P LOW_GATE RANGE REF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0
 XLOW_PARK_SW_N LOW_GATE RANGE LOW_DRAIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLOW_PARK_SW_P LOW_GATE RANGE_B LOW_DRAIN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPARK_EN LOW_DRAIN RANGE PARK_S0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPARK_SINK1 PARK_S0 VBN PARK_S1 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XPARK_SINK2 PARK_S1 VBN PARK_S2 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XPARK_SINK3 PARK_S2 VBN PARK_S3 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XPARK_SINK4 PARK_S3 VBN PARK_S4 VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
-XPARK_SINK5 PARK_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XPARK_SINK1 PARK_S0 VBN PARK_S1 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
+XPARK_SINK2 PARK_S1 VBN PARK_S2 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
+XPARK_SINK3 PARK_S2 VBN PARK_S3 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
+XPARK_SINK4 PARK_S3 VBN PARK_S4 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
+XPARK_SINK5 PARK_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
 
 * sign decode
 * Logic at L=0.5 leaks a few nA at ff, 70 C, where L=0.15 leaked 30 nA.
@@ -44,8 +83,8 @@ XSIGN_INV_P SIGN_B TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as
 XSIGN_INV_N SIGN_B TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 0: 1 unit
-* Units of 1/8 have about 5% current mismatch each, so the 7 to 8 step stays positive to
-* 5 sigma. Their drains go to COLP, COLN or the dump at VSS and never stop conducting.
+* Units of W=1, L=8 keep every step above 0.78 LSB over 20 mismatch samples at each corner.
+* Their drains go to COLP, COLN or the dump at VSS and never stop conducting.
 XUNIT0_1 CELL0 REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTO_P0_PA TO_P0_B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTO_P0_PB TO_P0_B SIGN_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -31,28 +31,44 @@ than long ones, so both pairs use short units (L=2 and L=0.5).
 ## What we chose
 
 We sized each pair for some margin on its time constant at ff, 70 C, which is the slow corner for
-settling: 14% in the low range and 5% in the high range, where the high pair's W/L also has to keep
-D under 0.6 V at 18.6 uA, ss, 0 C (it reaches 0.599 V).
+settling, and the high pair's W/L also keeps D under 0.6 V at the top of the high range at ss, 0 C.
 
-| Pair | Units per device | Area per device | Time constant ss / tt / ff | Gain error, 3 sigma |
+| Pair | Units per device | Area per device |
+|---|---|---|
+| Low | 4 x 21/2 | 168 um2 |
+| High | 4 x 33/0.5 | 66 um2 |
+
+The block benches in signoff/blocks.toml measure the mirror with boas_bias, an ideal current into D
+and X held by a source. The time constant is the slower of a 5% step up and back down at the lowest
+current of each range, with 50 fF on D (`signoff sim signoff/blocks.toml mirror_tau --corner C -j 2`):
+
+| Pair | Current | ss | tt | ff | Limit |
+|---|---|---|---|---|---|
+| Low | 1.52 uA | 44.3 ns | 47.0 ns | 51.5 ns | 60 ns |
+| High | 8.2 uA | 5.02 ns | 5.22 ns | 5.63 ns | 6 ns |
+
+The gain error's standard deviation over 20 fixed-seed mismatch samples, at mid-scale with the
+pedestal (2.01 uA and 13.1 uA) and V(X) = 0.45 V (`signoff sim signoff/blocks.toml mirror_match
+--corner C -j 2`), against the mirror's line of the untrimmed offset budget:
+
+| Pair | ss | tt | ff | Budget |
 |---|---|---|---|---|
-| Low | 4 x 21/2 | 168 um2 | 44.7 / 47.2 / 51.7 ns | 2.3 to 2.8% |
-| High | 4 x 33/0.5 | 66 um2 | 5.0 / 5.2 / 5.7 ns | 3.5 to 4.3% |
+| Low | 0.99% | 0.91% | 0.80% | 0.97% |
+| High | 1.70% | 1.58% | 1.40% | 1.54% |
 
-The 3-sigma figures are estimates from the kit's coefficient (3.356 mV um per device) and gm/I
-measured in tests/blocks/mirror.sp at each corner. A 20-sample mismatch run at tt (tt_mm, seeds 1 to
-20, 2 uA low and 13 uA high) gave standard deviations of 0.97% and 1.54%, so 2.9% and 4.6% at
-3 sigma, a little above the estimate because the cascodes mismatch too.
+The high pair misses its budget line at tt and ss, and the low pair at ss. At tt the high-range term
+is 207 nA against 200 nA, which brings the untrimmed sigma to about 218 nA and the ±750 nA span to
+3.4 sigma. The two spread rows of blocks.toml stay open until the pairs change. A larger pair would
+match better but does not fit its time constant at the present current, so the fix needs more
+current at the bottom of the range (a larger pedestal) as well.
 
 ## What this does to the budgets
 
-At 3 sigma the mirror term of the untrimmed offset becomes about 56 nA in the low range (planned 40)
-and 520 to 560 nA in the high range (planned 390). Added in quadrature with the pedestal and latch
-terms, that is about 61 nA and 590 nA, against a DAC span of 56 nA and 555 nA with the LSB the DAC
-actually has (3.7 nA and 37 nA). The gain-error line of the sign budget grows from 10 to 14 nA (low)
-and from 147 to about 210 nA (high). The sign rows are held without mismatch, so this moves the
-3-sigma margin and not the binding figures, but a 3-sigma die may run out of trim range. A larger DAC
-LSB (the 20% allowance leaves room) or a larger high-range pedestal would buy the margin back.
+At 3 sigma the mirror term of the untrimmed offset is about 55 nA in the low range and 620 nA in
+the high range at tt. Added in quadrature with the pedestal and latch terms, that is about 60 nA
+and 650 nA, against the DAC's span of ±75 nA and ±750 nA. The gain-error line of the sign budget is
+13 nA (low) and about 230 nA (high). The sign rows are held without mismatch, so this moves the
+3-sigma margin and not the binding figures.
 
 ## Cascode bias
 
@@ -60,7 +76,23 @@ A single cascode gate for both ranges did not work. With one W=1, L=4 diode the 
 cascodes sat at 0.13 to 0.15 V in the low range but fell to 0.07 V at 18.6 uA, ss, 0 C, where the
 high pair left saturation and the gain error at V(X) = 0.3 V reached -0.47%. A range-switched pair
 of L=8 diodes failed the same way once the cascode was narrowed to 20/0.5 (0.07 V, -0.84%). The
-bias now has two L=12 diodes on 0.5 uA from VBP, both in the low range and one in the high range,
-and the drains sit at 0.10 to 0.16 V over every corner and current.
+bias now has two L=12 diodes on 0.5 uA from VBP, both in the low range and one in the high range.
 That is lower than the 0.2 V of the plan because X can fall to 0.3 V and XMC2 needs about 0.14 V.
-The gain error stays within 0.35% over V(X) from 0.3 to 0.65 V.
+
+Over each range's currents (the pedestal with the lowest column current up to the pedestal, the
+highest column current and the DAC's full scale: 1.52 to 2.575 uA and 8.2 to 18.75 uA) and V(X)
+from 0.3 to 0.65 V (`signoff sim signoff/blocks.toml mirror_dc --corner C -j 2`):
+
+| Figure | Limit | ss | tt | ff |
+|---|---|---|---|---|
+| Gain error, low | ±0.5% | -0.15% | -0.13% | -0.10% |
+| Gain error, high | ±0.5% | -0.35% | -0.33% | -0.30% |
+| D, low | 0.35 to 0.6 V | 0.521 to 0.542 V | 0.479 to 0.501 V | 0.420 to 0.445 V |
+| D, high | 0.35 to 0.6 V | 0.565 to 0.599 V | 0.524 to 0.561 V | 0.469 to 0.511 V |
+| Drains, low | 0.10 to 0.16 V | 0.114 to 0.135 V | 0.120 to 0.143 V | 0.132 to 0.157 V |
+| Drains, high | 0.10 to 0.16 V | 0.0987 to 0.133 V | 0.103 to 0.139 V | 0.110 to 0.151 V |
+
+At ss the output drain of the high pair falls to 0.0987 V at 18.75 uA and V(X) = 0.3 V, 1.3 mV under
+the row's limit, while the gain error there stays at -0.35%. D reaches 0.599 V at the same point.
+That row is open at ss. A slightly higher cascode gate in the high range could close it, as long
+as XMC2 keeps its 0.14 V at V(X) = 0.3 V.
