@@ -1,7 +1,7 @@
-* BOAS bias: unit references, pedestal and tail gate lines, RANGE switching, VRST buffer
-* Ratios are made with m of one unit device: sky130 bins narrow and wide devices apart,
-* so W ratios between different widths do not hold.
-.subckt boas_bias VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST
+* BOAS bias: unit references, pedestal and tail gate lines, RANGE switching, VRST, catch references
+* Ratios are numbers of one unit device, each its own instance so that each takes its own mismatch
+* draw. sky130 bins narrow and wide devices apart, so W ratios between different widths do not hold.
+.subckt boas_bias VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL
 
 * range logic
 XRI1 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -21,21 +21,42 @@ XPPL VBPEDL VBPEDL VDD VDD sky130_fd_pr__pfet_01v8 w=6.25 l=17 ad=1.81 as=1.81 p
 
 * high pedestal line, one W=6 L=8 unit at 3 uA; each high pedestal is two units
 * parked at VDD in the low range
-XNPH1 NPH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+XNPH1A NPH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPH1B NPH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPH1C NPH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNPH2 VBPEDH RANGE NPH VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPPH VBPEDH VBPEDH VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPPK VBPEDH RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OTA tail line, the tail is the same W=2 L=4 unit: 0.5 uA low, 4.5 uA high
+* OTA tail line, 0.5 uA low, 4.5 uA high
 * the high range needs the faster clamp to settle a 10 uA column step within its 30 ns RST
 XNTL VBTAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNTH1 NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XNTH1A NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTH1B NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTH1C NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTH1D NTH IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNTH2 VBTAIL RANGE NTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTL VBTAIL VBTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPTL VBTAIL VBTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    ; the clamps' tail unit
 
-* VRST reference, about 0.45 uA into 1 MOhm of high-resistance poly
-XPRR VREFR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRR VREFR VSS VSS sky130_fd_pr__res_high_po_0p35 l=1000
+* VRST reference, 9/16 of VREF
+* Sixteen equal high-resistance poly units: both legs are of one type, so the ratio holds over the
+* resistor corners and temperature. The divider takes about 0.4 uA from VREF and nothing from VDD.
+XRD1 VREF VDIV1 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD2 VDIV1 VDIV2 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD3 VDIV2 VDIV3 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD4 VDIV3 VDIV4 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD5 VDIV4 VDIV5 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD6 VDIV5 VDIV6 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD7 VDIV6 VREFR VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD8 VREFR VDIV8 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD9 VDIV8 VDIV9 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD10 VDIV9 VDIV10 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD11 VDIV10 VDIV11 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD12 VDIV11 VDIV12 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD13 VDIV12 VDIV13 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD14 VDIV13 VDIV14 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD15 VDIV14 VDIV15 VSS sky130_fd_pr__res_high_po_0p35 l=125
+XRD16 VDIV15 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 XCR VREFR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * VRST buffer, symmetrical OTA in unity gain, so it sinks and sources the reset current
@@ -48,11 +69,29 @@ XBIO BDO VRST BTAIL BTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 XBDR BDR BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBDO BDO BDO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * output sink, 4x the reference side
-XBSK VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+XBSKA VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKB VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKC VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKD VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * output source through a PMOS mirror, 4x the other side
 XBMN BPM BDO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBMP BPM BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSR VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-* decoupling, 3.2 pF takes one high-range reset's charge with under 50 mV of step
-XCVR VRST VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XBSRA VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRB VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRC VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRD VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* decoupling, 32 pF in four plates
+* A reset after a full-scale conversion returns up to 0.5 pC to VRST within 100 ns, far more than the
+* buffer's few microamps can carry away, so the plates hold VRST within 15 mV of its idle value.
+XCVR1 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+XCVR2 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+XCVR3 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+XCVR4 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+
+* catch references
+* Each catch sets its sense gates during RST to these replica gate voltages, see boas_catch.
+XRHSRC VGH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; about 0.1 uA
+XRH VGH VGH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58    ; four high sense devices wide
+XRLSNK VGL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; about 55 nA
+XRL VGL VGL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; two low sense devices wide
 .ends boas_bias

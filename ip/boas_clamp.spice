@@ -16,16 +16,19 @@ XPEDH2 COL VBPEDH VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.
 XCAS OUT GATE COL COL sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * OTA tail, 0.5 uA low range and 4.5 uA high range from VBTAIL
-XTAIL TAIL VBTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAIL TAIL VBTAIL VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    ; V_DSAT below 0.09 V, saturated under a 1.48 V tail node at ss
 
 * input pair, 32 um^2 each for about 2.7 mV of pair offset at one sigma
-XINR DIODE VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XINS GATE SENSE TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* It is twice as wide as long so that its lower V_SG leaves the tail 0.14 V at ss and 1.62 V. A shorter
+* L than 4 um gains no threshold in this kit, so the width alone lowers V_SG.
+XINR DIODE VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XINS GATE SENSE TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load, L=1 keeps its pole well above the high-range unity-gain frequency
 XLDD DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLDO GATE DIODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole at the cascode gate, 0.15 pF puts the loop near 4 MHz (low) and 14 MHz (high)
-XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+* dominant pole at the cascode gate, 0.25 pF puts the loop near 3 MHz (low) and 15 MHz (high)
+* It grew with the wider pair's gm, 1.68 times the old pair's in the high range at ff.
+XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 .ends boas_clamp

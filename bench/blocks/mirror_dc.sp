@@ -2,7 +2,8 @@ Mirror gain error, D and the drains under the cascodes over each range's current
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST boas_bias
+VREF VREF 0 0.8
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
 
 * D fed by clamp P's cascode, X held by the integrator, currents measured through the sources
 IIN 0 D_FEED 1.52u

@@ -2,7 +2,8 @@ Trim DAC currents at all 32 codes in each range, columns held at VREF
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST boas_bias
+VREF VREF 0 0.8
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
 
 * columns held at VREF by the clamps, currents measured through the sources
 VCOLP COLP 0 0.8

@@ -1,7 +1,8 @@
 Trim DAC settling after a RANGE change at code +15 and after a code change from +15 to -15
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 1u
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST boas_bias
+VREF VREF 0 0.8
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
 
 * columns held at VREF by the clamps, currents measured through the sources
 VCOLP COLP 0 0.8

@@ -7,8 +7,10 @@ the PMOS side gave 1.74 instead of 4 and the NMOS side 5.2, and VRST sat 62 mV b
 Cause: the sky130 device models are binned by W and L, so a W=1 and a W=4 device of the same type
 do not share one threshold. A ratio made by changing W crosses bins.
 
-Fix: every ratio in boas_bias and the clamp is now a number of identical unit devices (m, or separate
-instances where each needs its own mismatch draw), and no unit is narrower than 1 um. The same
-deck then gave VRST within 2 mV of its reference. The first-cut bias also left the IBIAS pin
+Fix: every ratio in boas_bias and the clamp is now a number of identical unit devices, and no unit
+is narrower than 1 um. The same deck then gave VRST within 2 mV of its reference. The units were
+first copies made with m, which share one mismatch draw, so a ratio of four got the sigma of one
+device for all four. Each unit is now its own instance (XNPH1A to C, XNTH1A to D, XBSKA to D and
+XBSRA to D). The first-cut bias also left the IBIAS pin
 unconnected to the NMOS reference diode, so nothing but IBIAS itself drew current; the pin is now
 that diode.

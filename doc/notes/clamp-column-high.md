@@ -22,3 +22,12 @@ Attempt 3 is kept: it meets both loop rows and the low range (4.2 mV). The high-
 open in signoff/pending with its best figure. Ways left to try: a larger high-range pedestal (more
 cascode gm at 0.2 uA, less gate movement), a range-switched compensation capacitor, or a slew boost
 on the OTA output during RST.
+
+## After the tail fix
+
+A later change took the clamp tail out of triode (design note "Clamp OTA tail ran in triode") and
+raised the compensation capacitor by the pair's gm ratio. It was not an attempt at this row, but it
+moved it:
+`signoff sim signoff/boas.toml column_high --corner C --samples 0` now gives 23.4 mV at tt, 23.8 mV
+at ss and 27.8 mV at ff. The high-range loop keeps 65 degrees at ff, so some of that margin could be
+traded for speed in a further attempt.
