@@ -94,7 +94,10 @@ first_valid_after_range: cosim
 overload_record: cosim
 	$(RECORD) function --corner tt,ss,ff --samples 0 --out build/records/$@ | tee build/records/$@.txt
 
-# the shortest bench of each block, once at each crossed corner
+# the shortest bench of each block, and the clamp loops, once at each crossed corner
+CROSSED_BENCHES := clamp_tail loop_low loop_high mirror_tau trimdac_settle integrator_reset_high catch_levels \
+	latch_decision
+
 crossed_corners:
 	$(RECORD) $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/records/$@ | tee build/records/$@.txt
 

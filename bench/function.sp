@@ -10,7 +10,7 @@ set t_step = 5n
 set t_func = 45u
 alter vm1 dc=1.8
 alter vm0 dc=1.8
-save res_done res_err res_nconv res_cases res_trim
+save res_done res_err res_nconv res_cases res_trim xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_func + 20n
 tran $t_step $&t_run
@@ -18,10 +18,20 @@ meas tran func_done find v(res_done) at=$t_func
 meas tran wrong find v(res_err) at=$t_func
 meas tran decisions find v(res_nconv) at=$t_func
 meas tran cases find v(res_cases) at=$t_func
+meas tran trim_low find v(res_trim) at=$t_func
+
+* X - Y at the last strobe, equal mid-scale inputs on the trimmed die, as a figure that shows each
+* die's own offset
+let xy_v = v(xrig.xchan.xcore.x) - v(xrig.xchan.xcore.y)
+meas tran t_strobe when v(xrig.xchan.latch)=0.8 rise=last
+meas tran xy_mid find xy_v at=t_strobe
+let xy_mid_mv = 1000*xy_mid
 if func_done gt 0.5
   echo "errors = $&wrong"
   echo "sign_cases = $&cases"
   echo "decisions = $&decisions"
+  echo "trim_code_low = $&trim_low"
+  echo "xy_mid_mv = $&xy_mid_mv"
 else
   echo "function sequence did not finish, no figure"
 end
