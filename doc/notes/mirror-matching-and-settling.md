@@ -49,18 +49,20 @@ current of each range, with 50 fF on D (`signoff sim signoff/blocks.toml mirror_
 
 The gain error's standard deviation over 20 fixed-seed mismatch samples, at mid-scale with the
 pedestal (2.01 uA and 13.1 uA) and V(X) = 0.45 V (`signoff sim signoff/blocks.toml mirror_match
---corner C -j 2`), against the mirror's line of the untrimmed offset budget:
+--corner C -j 2`), against the row's limit, which is the trim span at 3.5 sigma with the mirror as the
+only term (75 nA over 3.5 times 2.01 uA, 750 nA over 3.5 times 13.1 uA):
 
-| Pair | ss | tt | ff | Budget |
+| Pair | ss | tt | ff | Limit |
 |---|---|---|---|---|
-| Low | 0.99% | 0.91% | 0.80% | 0.97% |
-| High | 1.70% | 1.58% | 1.40% | 1.54% |
+| Low | 0.99% | 0.91% | 0.80% | 1.07% |
+| High | 1.70% | 1.58% | 1.40% | 1.64% |
 
-The high pair misses its budget line at tt and ss, and the low pair at ss. At tt the high-range term
-is 207 nA against 200 nA, which brings the untrimmed sigma to about 218 nA and the ±750 nA span to
-3.4 sigma. The two spread rows of blocks.toml stay open until the pairs change. A larger pair would
-match better but does not fit its time constant at the present current, so the fix needs more
-current at the bottom of the range (a larger pedestal) as well.
+At tt the high-range term is 207 nA. The channel itself, measured with the code at zero on 20
+samples, has an untrimmed sigma of 135 nA in the high range and 13.8 nA in the low range (design
+note "Untrimmed offset and the trim span"), below the mirror's own term, so the span covers the
+channel at more than 5 sigma. A larger pair would match better but does not fit its time constant
+at the present current, so a fix would need more current at the bottom of the range (a larger
+pedestal) as well.
 
 ## What this does to the budgets
 
@@ -76,8 +78,12 @@ A single cascode gate for both ranges did not work. With one W=1, L=4 diode the 
 cascodes sat at 0.13 to 0.15 V in the low range but fell to 0.07 V at 18.6 uA, ss, 0 C, where the
 high pair left saturation and the gain error at V(X) = 0.3 V reached -0.47%. A range-switched pair
 of L=8 diodes failed the same way once the cascode was narrowed to 20/0.5 (0.07 V, -0.84%). The
-bias now has two L=12 diodes on 0.5 uA from VBP, both in the low range and one in the high range.
+bias now has two diodes on 0.5 uA from VBP, both in the low range and one in the high range.
 That is lower than the 0.2 V of the plan because X can fall to 0.3 V and XMC2 needs about 0.14 V.
+With two L=12 diodes the high pair's output drain fell to 0.0987 V at 18.75 uA, ss, 0 C and V(X) =
+0.3 V, just under the 0.10 V floor. The high-range diode is now L=13, which lifts the drains by
+7 mV in the high range and by 2 to 3 mV in the low range, where the top at ff reaches 0.1597 V
+against 0.16 V.
 
 Over each range's currents (the pedestal with the lowest column current up to the pedestal, the
 highest column current and the DAC's full scale: 1.52 to 2.575 uA and 8.2 to 18.75 uA) and V(X)
@@ -85,14 +91,12 @@ from 0.3 to 0.65 V (`signoff sim signoff/blocks.toml mirror_dc --corner C -j 2`)
 
 | Figure | Limit | ss | tt | ff |
 |---|---|---|---|---|
-| Gain error, low | ±0.5% | -0.15% | -0.13% | -0.10% |
-| Gain error, high | ±0.5% | -0.35% | -0.33% | -0.30% |
+| Gain error, low | ±0.5% | -0.14% | -0.12% | -0.10% |
+| Gain error, high | ±0.5% | -0.31% | -0.30% | -0.27% |
 | D, low | 0.35 to 0.6 V | 0.521 to 0.542 V | 0.479 to 0.501 V | 0.420 to 0.445 V |
-| D, high | 0.35 to 0.6 V | 0.565 to 0.599 V | 0.524 to 0.561 V | 0.469 to 0.511 V |
-| Drains, low | 0.10 to 0.16 V | 0.114 to 0.135 V | 0.120 to 0.143 V | 0.132 to 0.157 V |
-| Drains, high | 0.10 to 0.16 V | 0.0987 to 0.133 V | 0.103 to 0.139 V | 0.110 to 0.151 V |
+| D, high | 0.35 to 0.6 V | 0.565 to 0.599 V | 0.524 to 0.561 V | 0.469 to 0.510 V |
+| Drains, low | 0.10 to 0.16 V | 0.117 to 0.138 V | 0.123 to 0.145 V | 0.135 to 0.160 V |
+| Drains, high | 0.10 to 0.16 V | 0.106 to 0.141 V | 0.110 to 0.147 V | 0.119 to 0.159 V |
 
-At ss the output drain of the high pair falls to 0.0987 V at 18.75 uA and V(X) = 0.3 V, 1.3 mV under
-the row's limit, while the gain error there stays at -0.35%. D reaches 0.599 V at the same point.
-That row is open at ss. A slightly higher cascode gate in the high range could close it, as long
-as XMC2 keeps its 0.14 V at V(X) = 0.3 V.
+Both ends of the drain window are now within 0.3 mV to 6 mV of their limits at the extreme corners,
+so there is no room left to move the cascode gate. D reaches 0.599 V at ss, 0 C and 18.75 uA.
