@@ -21,7 +21,9 @@ xsry Y rstp VRST VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * X holds the mirror's output cascode and clamp N's cascode. Each copy has the same junction and
 * overlap, its well or source at the potential of the original's, so X and Y take equal charge
 * from a common-mode kick of the latch.
-xoffm Y VSS VRST VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; mirror cascode, gate below both ends
-xoffc Y VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58    ; clamp N cascode, well at the column voltage
+xoffma Y VSS VRST VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; mirror cascode, gate below both ends, in two halves as the mirror draws it
+xoffmb Y VSS VRST VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xoffca Y VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58    ; clamp N cascode, well at the column voltage, in two halves in one well
+xoffcb Y VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 .ends boas_integrator
