@@ -13,9 +13,12 @@ xbuf3p lb clk2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * tail
 xtail tail lb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    ; headroom at a 0.65 V input, ss
 
-* input pair, wells tied to the tail to keep the threshold low at a 0.65 V input
-xinx px X tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=3 ad=4.06 as=4.06 pd=28.58 ps=28.58    ; 42 um2, 2.4 mV pair sigma
-xiny py Y tail tail sky130_fd_pr__pfet_01v8_lvt w=14 l=3 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* Input pair, wells tied to the tail to keep the threshold low at a 0.65 V input. Each side is two
+* interdigitated halves (X Y Y X in the layout), each with its own mismatch draw.
+xinxa px X tail tail sky130_fd_pr__pfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58    ; 42 um2 a side, 2.4 mV pair sigma
+xinya py Y tail tail sky130_fd_pr__pfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xinyb py Y tail tail sky130_fd_pr__pfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xinxb px X tail tail sky130_fd_pr__pfet_01v8_lvt w=7 l=3 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Kickback dummies. Their channels sit on db, which falls with LATCH as the tail rises, so the
 * gate charge they give back cancels most of the charge the input pair takes from X and Y.

@@ -1,17 +1,40 @@
 # Latch offset
 
-The input pair (pfet_01v8_lvt, 14/3 um, 10.9 mV um per device) gives 2.4 mV sigma at the input. The regeneration pair adds to that. A 10 mV shift placed in series with one pfet_01v8_lvt of the cross-coupled pair moved the trip point by about 3 mV, so roughly a third of that pair's mismatch reaches the input. The input pair sits in strong inversion during the decision (the tail switch takes the common source to VDD), which keeps its gain before regeneration low.
+The input pair (pfet_01v8_lvt, 42 um2 a side, 10.9 mV um per device) gives 2.4 mV sigma at the
+input. Each side is drawn as two halves of 7/3 um, each an instance of its own with its own mismatch
+draw, which keeps the same sigma. The regeneration pair adds to that. A 10 mV shift placed in series
+with one pfet_01v8_lvt of the cross-coupled pair moved the trip point by about 3 mV, so roughly a
+third of that pair's mismatch reaches the input. The input pair sits in strong inversion during the
+decision (the tail switch takes the common source to VDD), which keeps its gain before regeneration
+low.
 
 ## Monte Carlo
 
-The `tt_mm` section of the SKY130 library was run with 24 latch instances in one transient, each with its own mismatch draw (seed 37), and a staircase of X - Y from -10 to +10 mV in 0.5 mV steps at a 0.45 V common mode. The trip points had a standard deviation of 3.2 mV. Two earlier 32-sample runs of intermediate sizes gave 3.0 and 3.5 mV, so the estimate is 3.2 mV with an uncertainty of about 0.4 mV, against a budget of 3 mV.
+The block bench latch_offset finds the trip point of one latch at a 0.45 V common mode by bisection
+on X - Y, one transient a step, from -25 to +25 mV down to 0.05 mV. Each mismatch sample is one run,
+and it keeps its draw across the steps. The row `latch_offset` of signoff/blocks.toml judges the
+sigma of 24 samples against 3.5 mV.
+
+| Run | Samples | Sigma (mV) | Mean (mV) |
+|---|---|---|---|
+| Schematic, the row (`signoff sim signoff/blocks.toml latch_offset --corner tt -j 2`) | 24 | 3.10 | |
+| Schematic (the same with `--samples 100`) | 100 | 2.88 | 0.11 |
+| Extracted latch (`signoff sim signoff/boas_latch.toml latch_offset --corner tt --samples 100 -j 2`) | 100 | 3.71 | -0.30 |
+
+The first circuit's estimate, 3.2 mV from 24 latches in one transient, agrees with the schematic
+figures within their spread. The drawn latch is worse: the wiring on px and py raises the sigma to
+3.7 mV, against a budget of 3 mV (design note "Latch layout").
 
 | Contribution (sigma at the input) | mV |
 |---|---|
-| Input pair, 42 um2 each | 2.4 |
-| Everything else, the difference of the two other rows | about 2.1 |
-| Monte Carlo, 24 samples | 3.2 |
+| Input pair, 42 um2 a side | 2.4 |
+| Everything else, the difference of the two other rows | about 1.6 |
+| Schematic, 100 samples | 2.9 |
 
 ## What did not work
 
-Regular pfet_01v8 in the regeneration pair (5.86 mV um and a higher threshold, so more gain before regeneration) brought the referred share down to about 0.15, but the decision at ss with a 0.65 V input took 7.8 ns, against 5 ns. A current-limited tail (2/0.5 um) kept the pair in moderate inversion and lowered the referred share to 0.25, with 6 ns at ss. Meeting 3 mV with margin needs either a larger regeneration pair, which slows ss, or a short preamplifier phase.
+Regular pfet_01v8 in the regeneration pair (5.86 mV um and a higher threshold, so more gain before
+regeneration) brought the referred share down to about 0.15, but the decision at ss with a 0.65 V
+input took 7.8 ns, against 5 ns. A current-limited tail (2/0.5 um) kept the pair in moderate
+inversion and lowered the referred share to 0.25, with 6 ns at ss. Meeting 3 mV with margin needs
+either a larger regeneration pair, which slows ss, or a short preamplifier phase.
