@@ -1,10 +1,11 @@
 BOAS design review
 ==================
 
-Before design work started the plan was read against the specification case by case, and a second
-set of cases came later from the plan alone. Each row below is a case that failed on paper, what was
-changed, and the bench that covers it now, with whether that bench exists and what its last run
-gave. The runs are named in the README's table of results.
+Before design work started the architecture was read against the specification case by case (rows
+R1 to R8 and 1 to 3). The first circuit was then read as netlists and waveforms and tried from a
+clean clone (rows C1 to C9), and the revised architecture was read once more (rows P1 to P6). Each
+row below is a failing case, what was changed, and the bench or run that covers it now, with what
+its last run gave. The runs are named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +103,109 @@ gave. The runs are named in the README's table of results.
        "Pedestal: split by range"). The DAC still needs 1.3 to 1.9 us in its block deck.
      - function at typical; the first valid decision at ss with a mismatched, trimmed die is not
        built yet (pending)
+   * - C1
+     - With mismatch on, each bench column's sixteen cells followed a replica within 5 to 15%, so two
+       columns commanded to 5.1 uA differed by 0.5 to 1.25 uA, beyond the trim span. The offset rows
+       measured the test array.
+     - critical
+     - The column servo senses the sum of the cells' drain currents, and the offset figure is the
+       measured I_P - I_N over a whole period at the trip point (design note "Bench columns: the servo regulates the cells' own current").
+     - column_servo in blocks.toml (0.1 LSB on three mismatch samples at tt and nominal at ss, ff):
+       met, 0.013 LSB; offset_low, offset_high: met (README)
+   * - C2
+     - An untrimmed sigma of 21.5 nA (low) and 214 nA (high) put the trim spans of 56 and 555 nA at
+       2.6 sigma.
+     - major
+     - The untrimmed offset was measured on 20 samples with exact currents: 13.8 nA (low) and 135 nA
+       (high). The LSB is 5.0 nA and 49.8 nA, spans of 5.2 sigma about the mean, and the search
+       ends within half an LSB (P1) (design note "Untrimmed offset and the trim span").
+     - make untrimmed_record (recorded in the README); trimdac_codes rows in blocks.toml; offset rows
+   * - C3
+     - The clamp OTA tail ran in triode (0.33 V against 0.41 V of V_DSAT at tt, 0.11 V at ss), which
+       made the loop 40% slower at ss.
+     - major
+     - Tail and its bias diode W=40 L=1, input pair 16/2 of the same area, compensation raised to
+       0.25 pF by the measured gm ratio (design note "Clamp OTA tail ran in triode").
+     - clamp_tail_margin in blocks.toml (at least 50 mV at every corner and range): met, 70.6 mV at
+       ss; loop_high at ff and at the crossed corners: met
+   * - C4
+     - Column charge still settling when integration starts lands on X: X - Y at the strobe for equal
+       inputs after a full-scale conversion was +6.4 and -1.9 mV in the high range, and VRST moved
+       by 77 mV.
+     - major
+     - The clamp fix of C3, VRST decoupling of 32 pF, and the reset checked at its end (design note
+       "Reset of X, Y and VRST").
+     - integrator_reset rows in blocks.toml (X - Y below 0.1 mV, VRST within 20 mV): met; X - Y at
+       the strobe for equal inputs is printed by column_low and column_high at every corner
+       (README); in the high range it is still 6.6 mV at tt, because column_high misses
+   * - C5
+     - column_high's window opened at LOAD's fall, 4 ns before the core's switches opened.
+     - minor
+     - LOAD and RST come from one register, and in the benches the core's switches open 0.12 ns
+       after LOAD falls. The README gives the delay.
+     - column_high; README, Timing
+   * - C6
+     - Copies made with m share one mismatch draw, so the DAC diode and the bias ratios matched like
+       one unit.
+     - minor
+     - Every unit that must mismatch on its own is a separate instance, in the DAC, the bias and the
+       split devices of the drawn blocks.
+     - trimdac_lsb_spread rows in blocks.toml (20 samples): met, 3.6% and 3.5% at tt
+   * - C7
+     - The README's counts did not say what they counted.
+     - major
+     - function, sign_low and sign_high print errors, sign_cases (the judged 3% cases) and decisions
+       (all valid decisions) apart.
+     - README, Results
+   * - C8
+     - The block decks printed PASS unconditionally, copied themselves with sed and wrote fixed /tmp
+       files.
+     - major
+     - The block decks became benches of signoff/blocks.toml with the project's own limits, and
+       signoff runs their corners.
+     - signoff run on blocks.toml in CI
+   * - C9
+     - The documents referred to a plan and stages outside the project, and the README had no timing
+       table, pin ranges or setup rule for TRIM.
+     - minor
+     - README, Pins and Timing.
+     - README
+   * - P1
+     - A search that stops at the first code at which DOUT falls leaves 0 to +1 LSB, 16 nA after trim
+       against 15.
+     - major
+     - The trim search runs with I_P half an LSB below I_N, so it ends within half an LSB.
+     - tb_stim checks the search currents and codes; offset_low, offset_high at every corner and
+       sample: met
+   * - P2
+     - Bringing VRST within 1 mV after a reset needs 2.8 uW more, against 0.4 uW left.
+     - major
+     - X - Y below 0.1 mV and VRST within 20 mV at the end of RST, at the same quiescent current.
+     - integrator_reset rows in blocks.toml: met; power_low: met
+   * - P3
+     - A wider input pair gains 15% of gm, which takes loop_high at ff below 50 degrees unless the
+       compensation follows.
+     - major
+     - Cc raised by the measured gm ratio of 1.68.
+     - loop_high at ff: met (README); at the crossed corners: met (README, Records)
+   * - P4
+     - X alone carried the drains of two cascodes, so the latch's kick left 1 to 1.5 mV between X
+       and Y.
+     - minor
+     - Off devices of the same sizes on Y, drawn in the integrator; the estimated loads between
+       blocks stay.
+     - offset rows over corners; integrator_layout_reset on the extracted integrator: met
+   * - P5
+     - VRST came from a current into poly, which moves 15.6% between resistor corners and pushed the
+       catch levels out of their window.
+     - major
+     - VRST is 9/16 of VREF from sixteen equal poly units (design note "VRST from VREF by a ratio").
+     - bias_vrst rows in blocks.toml: met at every corner; catch benches at the crossed corners: one
+       miss of 2 mV, listed in signoff/pending
+   * - P6
+     - The first circuit's CI took 32 to 34 minutes, and extracted netlists, three drawn blocks,
+       block benches and faults all add to it.
+     - major
+     - Faults are aimed at block benches and layouts, crossed corners and mismatch sweeps are make
+       targets, and no own test repeats a signoff run.
+     - the whole CI in a clean clone, timed (README)

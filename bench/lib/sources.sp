@@ -11,10 +11,5 @@ VP2 PRE2 0 0
 VP1 PRE1 0 0
 VP0 PRE0 0 0
 BTEMP TSENSE 0 V=temper
-
-* The operating point has a second solution with X, Y and VRST near 1 V, where the reset switches are
-* off and clamp N is reversed, and the 32 pF on VRST takes microseconds to leave it. At ss, 27 C the
-* solver found it, so every analysis starts from the reset level instead.
-.nodeset v(xrig.xchan.xcore.x)=0.45 v(xrig.xchan.xcore.y)=0.45 v(xrig.xchan.xcore.vrst)=0.45
 XRIG VDD VCOL MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
 + LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES boas_rig

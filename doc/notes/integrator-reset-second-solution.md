@@ -1,0 +1,19 @@
+# A second operating point with X, Y and VRST near 1 V
+
+The channel benches start every transient from a DC operating point, computed with RST held high.
+At ss and 27 C the solver found a second solution there: X at 1.50 V, Y at 1.06 V and VRST at
+1.02 V. At those levels the nfet reset switches are off, clamp N's cascode has its drain above its
+column and passes the column current the wrong way, and the VRST buffer, which can sink four times
+its 0.25 uA tail in the low range, drags 32 pF down at about 0.05 V/us. In a transient from that
+state VRST was still at 0.87 V and X - Y at 264 mV after 3.5 us, so the trim search that follows
+ended at code -15 and sign_low and sign_high each got 20 of 40 sign cases wrong at ss
+(`make test` in a clean clone, before the fix).
+
+A power-up from 0 V does not reach that state, because the buffer brings VRST up from below with
+the reset switches on. The benches therefore start each transient with X, Y and VRST at the reset
+level (`.ic` inside bench/lib/rig.sp). A `.nodeset` at the top level did not reach the nodes inside
+the subcircuits and a `.nodeset` inside the rig did not move the solution.
+
+What is not shown: how long the channel takes to recover if something drives X and VRST that high.
+From the one transient above it is several microseconds, set by the buffer's sink current and the
+32 pF of decoupling.
