@@ -34,9 +34,9 @@ XSTIM CLK LOAD DOUT VALID RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 TH
 * load as an analog level for window measurements
 ALOAD [LOAD] [LOADA] DACLOAD
 .model DACLOAD dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.2n t_fall=0.2n)
-* The operating point has a second solution with X, Y and VRST near 1 V, where the reset switches are
-* off and clamp N is reversed, and the 32 pF on VRST take microseconds to leave it. At ss, 27 C the
-* solver finds it, and a nodeset does not move it, so each analysis starts with the three nodes at the
-* reset level, where a power-up from 0 V brings them.
-.ic v(xchan.xcore.x)=0.45 v(xchan.xcore.y)=0.45 v(xchan.xcore.vrst)=0.45
+* The operating point has other solutions than the one the circuit powers up into: X, Y and VRST
+* near 1 V with the reset switches off (ss, 27 C), or a column clamp out of regulation with its column
+* near 1.7 V (ff, 70 C, one mismatch sample). A nodeset did not move them, so each analysis starts with
+* X, Y and VRST at the reset level and both columns at VREF.
+.ic v(xchan.xcore.x)=0.45 v(xchan.xcore.y)=0.45 v(xchan.xcore.vrst)=0.45 v(colp)=0.8 v(coln)=0.8
 .ends boas_rig

@@ -1,4 +1,4 @@
-# A second operating point with X, Y and VRST near 1 V
+# Operating points the channel does not power up into
 
 The channel benches start every transient from a DC operating point, computed with RST held high.
 At ss and 27 C the solver found a second solution there: X at 1.50 V, Y at 1.06 V and VRST at
@@ -13,6 +13,11 @@ A power-up from 0 V does not reach that state, because the buffer brings VRST up
 the reset switches on. The benches therefore start each transient with X, Y and VRST at the reset
 level (`.ic` inside bench/lib/rig.sp). A `.nodeset` at the top level did not reach the nodes inside
 the subcircuits and a `.nodeset` inside the rig did not move the solution.
+
+The next clean-clone run found one more: at ff, 70 C, 1.98 V on mismatch sample 1, the offset
+search's operating point had COLP at 1.67 V with clamp P out of regulation, and the search ended at
+its rail with 54 uA through the columns. Both columns now start at VREF as well, which gave 2.0 nA
+for that run.
 
 What is not shown: how long the channel takes to recover if something drives X and VRST that high.
 From the one transient above it is several microseconds, set by the buffer's sink current and the
