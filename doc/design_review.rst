@@ -24,7 +24,10 @@ its last run gave. The runs are named in the README's table of results.
      - Catches hold X between 0.3 and 0.65 V with matched copies on Y. The column rows are
        measured over the integration windows of full-scale conversions, and the sign benches run
        every case after full-scale conversions of both signs.
-     - column_low, column_high, sign_low, sign_high: benches exist. At tt column_low gives 5.4 mV and both sign benches no wrong decision; column_high gives 33.5 mV against 15 and is open (design note "Column voltage in the high range misses 15 mV")
+     - column_low, column_high, sign_low, sign_high, make overload_record: column_low 5.7 to 6.6 mV
+       over the corners; column_high 23.5 to 27.6 mV against 15, pending after three recorded
+       attempts (design note "Column voltage in the high range misses 15 mV"); both sign rows and the
+       overload record without a wrong decision at tt, ss and ff
    * - R2
      - A mirror matched for the sign budget has a gate time constant of 12 to 24 ns at the bottom
        of the high range against a 30 ns RST, leaving 60 to 450 nA of error against a 300 nA step.
@@ -39,20 +42,22 @@ its last run gave. The runs are named in the README's table of results.
      - major
      - Low-voltage cascode mirror holding both drains at one voltage (0.10 to 0.16 V in the block
        deck, gain error under 0.35% over V(X) from 0.3 to 0.65 V).
-     - sign_high; offset_low at 0 and 70 C: benches exist; sign_high has no wrong decision at tt, ss and ff; offset_low gives 1 to 4.5 nA over the corners without mismatch and fails with mismatch (open, signoff/pending)
+     - sign_high; offset_low at 0 and 70 C: sign_high has no wrong decision at tt, ss and ff;
+       offset_low is met at every corner, condition and mismatch sample (README)
    * - R4
      - The sign budget had no line for the mirror's gain error, which alone takes the 30 nA step.
      - major
      - Gain-error lines in the sign budget and a line for the clamp OTA offset. The mirror as built
        reaches 2.9% (low) and 4.6% (high) at 3 sigma in a 20-sample block run, above the 2% and
        3% planned; this is open and recorded in the mirror's design note.
-     - sign_low and sign_high on six mismatch samples at tt: not built yet (make target, pending)
+     - make sign_mismatch_record, sign_low and sign_high on six mismatch samples at tt: recorded in
+       the README
    * - R5
      - At ss, 1.62 V, 0 C and 15.6 uA a cascode with its n-well at VDD needs its gate below 0.1 V,
        and the OTA load leaves saturation.
      - major
      - pfet_01v8_lvt cascode in its own n-well tied to its column.
-     - column_high and loop_high at ss: benches exist; loop_high gives 74 deg at ss and column_high misses at ss (63.5 mV), see R1
+     - column_high and loop_high at ss: loop_high gives 73.7 deg at ss and column_high 23.9 mV, see R1
    * - R6
      - A RANGE edge 300 ns into a low-range window puts 45 fC of high-range charge on X and the
        wrong decision leaves with VALID high.
@@ -61,7 +66,8 @@ its last run gave. The runs are named in the README's table of results.
        conversion under way and the next (after a range change also for at least 2 us, case 3
        below), and holds RST while
        RST_N is low.
-     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: bench and testbench exist and pass (function at tt: no wrong decision in 64)
+     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: both pass
+       (function at tt: no wrong decision, 18 sign cases of 64 valid decisions)
    * - R7
      - The sequencer's power (about 70 uW at 100 MHz) was left out of the power rows.
      - major
@@ -74,9 +80,9 @@ its last run gave. The runs are named in the README's table of results.
        brings them back only to 0.57 V in 30 ns, so MN2 sinks 17 nA extra.
      - major
      - Catches bound the excursion, S_EQ zeroes X - Y, VRST is a symmetrical OTA buffer that
-       sinks and sources, with 3.2 pF of MIM decoupling, and the cascoded mirror makes MN2
+       sinks and sources, with 32 pF of MIM decoupling, and the cascoded mirror makes MN2
        insensitive to the common mode left over.
-     - sign_high, both histories: bench exists; no wrong decision at tt, ss and ff without mismatch
+     - sign_high, both histories: no wrong decision at tt, ss and ff without mismatch
    * - 1
      - No pin tells the array when RST starts, so benches that watch the internal RST pass while a
        real array could apply its currents late and get the old sign with VALID high.
@@ -85,7 +91,7 @@ its last run gave. The runs are named in the README's table of results.
        the edge at which LOAD rises, so at LOAD's rising edge they hold the previous conversion's
        result. The bench stimulus applies new currents at LOAD's rising edge and watches nothing
        inside the IP.
-     - every channel bench; tb_seq checks LOAD against RST and the DOUT/VALID edge: exists and passes at tt
+     - every channel bench; tb_seq checks LOAD against RST and the DOUT/VALID edge: passes
    * - 2
      - A sign bench that searches the code at its own corner hides the drift, and sign_high can pass
        at ss, 1.62 V, 0 C with 340 nA of real error.
@@ -93,7 +99,7 @@ its last run gave. The runs are named in the README's table of results.
      - Both sign benches search the code at 27 C and 1.8 V for the same process corner and die,
        then hold it while the cases run at the corner's supply and temperature, as the offset
        benches do.
-     - sign_low, sign_high (bench/lib/trim_search.sp): exists; both sign benches give no wrong decision at tt
+     - sign_low, sign_high (bench/lib/trim_search.sp): no wrong decision at tt, ss and ff
    * - 3
      - After a change to the high range VALID returns in 100 to 200 ns, before the pedestal and
        DAC references settle (a 0.5 us time constant, 1.6 us to settle).
@@ -101,8 +107,9 @@ its last run gave. The runs are named in the README's table of results.
      - The mask is counted from the registered RANGE change and lasts at least 200 CLK (2 us).
        The pedestal was split so that its large low-range gate line never moves (design note
        "Pedestal: split by range"). The DAC still needs 1.3 to 1.9 us in its block deck.
-     - function at typical; the first valid decision at ss with a mismatched, trimmed die is not
-       built yet (pending)
+     - function at typical; make first_valid_after_range (the function sequence at ss on three
+       mismatch samples): recorded in the README. A release with RANGE high is now masked as a range
+       change (design note "VALID after a reset release in the high range"), checked by tb_seq
    * - C1
      - With mismatch on, each bench column's sixteen cells followed a replica within 5 to 15%, so two
        columns commanded to 5.1 uA differed by 0.5 to 1.25 uA, beyond the trim span. The offset rows
@@ -116,10 +123,12 @@ its last run gave. The runs are named in the README's table of results.
      - An untrimmed sigma of 21.5 nA (low) and 214 nA (high) put the trim spans of 56 and 555 nA at
        2.6 sigma.
      - major
-     - The untrimmed offset was measured on 20 samples with exact currents: 13.8 nA (low) and 135 nA
-       (high). The LSB is 5.0 nA and 49.8 nA, spans of 5.2 sigma about the mean, and the search
-       ends within half an LSB (P1) (design note "Untrimmed offset and the trim span").
-     - make untrimmed_record (recorded in the README); trimdac_codes rows in blocks.toml; offset rows
+     - The untrimmed offset is measured on 20 samples with exact currents: 23.7 nA (low) and 262 nA
+       (high). The LSB is 5.0 nA and 49.8 nA, and the search ends within half an LSB (P1). The
+       spans reach only 3.1 and 2.65 sigma about the mean, and the low sigma is above the 20 nA
+       that the budget needs (design note "Untrimmed offset and the trim span").
+     - make untrimmed_record (recorded in the README): open, signoff/pending; trimdac_codes rows in
+       blocks.toml; offset rows: met on the six samples of the lock
    * - C3
      - The clamp OTA tail ran in triode (0.33 V against 0.41 V of V_DSAT at tt, 0.11 V at ss), which
        made the loop 40% slower at ss.

@@ -3,7 +3,7 @@
 BOAS is a differential column sense amplifier on SKY130 for a current-mode vector-matrix multiplier.
 It decides the sign of I_P - I_N, the difference of a positive and a negative column current, in a low
 range (columns of 20 nA to 1 uA, 1 MS/s) and a high range (0.2 to 10 uA, 10 MS/s), chosen by a pin. A
-signed 5-bit current trim makes the two branch currents equal at zero differential input; the code is
+signed 5-bit current trim makes the two branch currents equal at zero differential input. The code is
 found once for each range at 27 C and 1.8 V and then held from 0 to 70 C and 1.62 to 1.98 V.
 
 ```
@@ -11,102 +11,155 @@ found once for each range at 27 C and 1.8 V and then held from 0 to 70 C and 1.6
    pedestal P      pedestal N                         │
        │               │                              │
  COLP ─┴─[clamp P]──► D ══ cascoded mirror (low / high pair) ══► pulls I_P + I_ped out of X
- COLN ─┴─[clamp N]──► X ◄── pushes I_N + I_ped ── C_INT 1 pF, catches 0.3 / 0.65 V
-                      X ══ S_EQ ══ Y ── C_HOLD 1 pF, matched catches
-                      X, Y ── S_R ── VRST (buffer, MIM decoupled)
+ COLN ─┴─[clamp N]──► X ◄── pushes I_N + I_ped ── C_INT 1 pF, catch on X (0.3 / 0.65 V)
+                      X ══ S_EQ ══ Y ── C_HOLD 1 pF, matched drains, catch on Y
+                      X, Y ── S_R ── VRST (9/16 of VREF, buffered, 32 pF)
                       X, Y ──► StrongARM (PMOS input) ── SR latch ──► CMP
- IBIAS ──► bias (OTA tails, pedestals, VRST, RANGE switching)
+ IBIAS ──► bias (OTA tails, pedestals, VRST, catch references, RANGE switching)
  CLK, RST_N, RANGE, TRIM_LO, TRIM_HI ──► boas_seq ──► RST, LATCH, RANGE, TRIM; CMP ──► DOUT, VALID, LOAD
 ```
 
 Each column is held at VREF (0.8 V) by a regulated-cascode clamp. Clamp P's current goes through a
 low-voltage cascode mirror that pulls it out of the integration node X, while clamp N pushes its
 current straight into X, so X integrates I_N - I_P for 600 ns (low) or 60 ns (high). A 3% difference of
-full scale moves X by about 12 mV: the plan's 18 mV on 1 pF, less what the catches and the latch add
-to X (about 0.4 pF). The latch compares X with the hold node Y, and the sequencer captures the
-decision into DOUT.
+full scale moves X by about 12 mV, which is 18 mV on 1 pF less what the catches and the latch add to X
+(about 0.4 pF). The latch compares X with the hold node Y, and the sequencer captures the decision into
+DOUT. The mirror, the integrator and the latch are drawn in Magic, and every channel bench simulates
+their extracted netlists. The clamps, the trim DAC, the catches and the bias are simulated as
+schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from the schematic transistors (no layout exists yet), from the runs named
-below, on this commit's circuit. The specification's limits are in signoff/boas.limits.toml;
-unmet and unbuilt items are listed in signoff/pending.
+The figures below come from `make test` in a clean clone of commit a077e77 on 2026-12-20 (the
+whole CI, 25 minutes on 8 cores), except where a record names its own run. Every channel bench
+simulates the extracted netlists of the three drawn blocks (mirror, integrator, latch) and the
+schematics of the clamps, the trim DAC, the catches and the bias, with estimated wire loads between
+blocks. signoff reports such a mix as "on the schematic". Offset rows are judged on six fixed-seed
+mismatch samples at each of the four supply and temperature conditions at every corner. The other
+channel rows use nominal devices at the corner's own supply and temperature (tt 1.8 V 27 C, ss
+1.62 V 0 C, ff 1.98 V 70 C), after a trim search at 27 C and 1.8 V for the same process corner.
 
-Figures at tt come from `signoff sim signoff/boas.toml BENCH --corner tt --samples 0` runs of
-2026-12-19 (nominal devices, no mismatch); ss and ff from the same command with `--corner ss` or
-`--corner ff`; "mismatch" from `signoff sim signoff/boas.toml BENCH --corner tt`, six fixed-seed
-samples at each of the four supply and temperature conditions of the row. `make test` runs them all
-again at every corner and prints the table of the whole sign-off.
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| offset_low, residual after trim (mismatch) | 15 nA | -9.5 to +7.0 nA | -9.9 to +7.6 nA | -8.6 to +6.5 nA | met |
+| offset_high, residual after trim (mismatch) | 150 nA | -71 to +115 nA | -70 to +111 nA | -76 to +100 nA | met |
+| offset_low_stretch (stretch) | 8 nA | | | | missed, worst -9.9 nA at ss |
+| sign_low, wrong decisions | 0 | 0 of 40 sign cases (83 valid decisions) | 0 of 40 (83) | 0 of 40 (83) | met |
+| sign_high, wrong decisions | 0 | 0 of 40 sign cases (85 valid decisions) | 0 of 40 (85) | 0 of 40 (85) | met |
+| function, wrong decisions | 0 | 0 of 18 sign cases (64 valid decisions) | | | met |
+| column_low, column voltage change | 15 mV | 5.8 mV | 5.7 mV | 6.6 mV | met |
+| column_high, column voltage change | 15 mV | 23.3 mV | 23.9 mV | 27.8 mV | unmet, pending after three recorded attempts |
+| loop_low, phase margin | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | met |
+| loop_high, phase margin | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | met |
+| power_low | 20 uW | 19.2 uW | | | met |
+| power_high | 110 uW | 97.4 uW | | | met |
+| noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | met |
+| model_threshold, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
-| Row | Limit | tt | ss | ff | Mismatch | Status |
-|---|---|---|---|---|---|---|
-| function, wrong decisions | 0 | 0 of 64 | | | | met |
-| sign_low, wrong decisions at 3% | 0 | 0 of 83 | 0 of 83 | 0 of 83 | | met |
-| sign_high, wrong decisions at 3% | 0 | 0 of 83 | 0 of 83 | 0 of 83 | | met |
-| offset_low, residual after trim | 15 nA | 1 nA | 4.5 nA | 1.5 nA | -64 to 9 nA, 12 of 24 outside | open |
-| offset_high, residual after trim | 150 nA | 0 nA | 15 nA | 0 nA | -640 to 320 nA, 14 of 24 outside | open |
-| column_low, column voltage change | 15 mV | 5.4 mV | 5.4 mV | 6.7 mV | | met |
-| column_high, column voltage change | 15 mV | 33.5 mV | 63.5 mV | 36.5 mV | | open |
-| loop_low, phase margin | 50 deg | 67.6 deg | 71.5 deg | 63.1 deg | | met |
-| loop_high, phase margin | 50 deg | 60.6 deg | 74.2 deg | 53.2 deg | | met |
-| power_low | 20 uW | 19.6 uW | | | | met |
-| power_high | 110 uW | 88.0 uW | | | | met |
-| noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | | met |
-| model_threshold | 3 nA | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | | not built |
+A sign case is one of the judged 3% differences. The sign benches also judge the full-scale
+conversion before each case, and the errors count both, so the worst count would be 80 (function:
+36). Valid decisions are all conversions with VALID high, judged or not.
 
-The ss and ff figures of the offset rows are without mismatch, at the corner's own supply and
-temperature after a trim at 27 C and 1.8 V. The low-range channel benches step at 5 ns at most and
-the high-range ones at 2 ns (design note "A 5 ns time step was too coarse for the high-range sign
-bench"). The whole sign-off (`make test` in a fresh clone of this circuit, started 2026-12-20 00:27 UTC, 34
-minutes on 8 cores) ended SIGNOFF OPEN. Over its three corners it gave offset_low from -64 to 9 nA
-(36 of 72 runs outside the limit), offset_high from -640 to 320 nA (38 of 72 outside) and column_high
-from 33.5 to 63.5 mV, and met every other transistor row above.
+X - Y at the strobe for equal inputs after a full-scale conversion of either sign, printed by the
+column benches (xy_equal_mv): 0.35, 0.53 and 0.08 mV in the low range and 6.3, 4.8 and 8.8 mV in the high range at tt, ss
+and ff. In the high range that is 110 to 210 nA referred to the input, most of it column charge still
+moving when integration starts, the same cause as column_high.
 
-The offset rows fail with mismatch because the untrimmed offset of half the samples is beyond the
-trim span; the high-range column voltage does not settle within RST. Both are open in
-signoff/pending with their reasons.
+Block benches (signoff/blocks.toml, the project's own limits, schematics) all pass at tt, ss and ff,
+and their faults are caught. The drawn blocks' configurations end as follows, each with zero DRC
+errors in both decks and an LVS match:
+
+| Configuration | Row on the extracted block | tt | ss | ff | Verdict |
+|---|---|---|---|---|---|
+| boas_mirror | gate time constant, high range, at most 6 ns | 5.21 ns | 4.98 ns | 5.66 ns | SIGNOFF PASS |
+| boas_integrator | X - Y 1 ns after RST, at most 0.1 mV | 0.045 mV | 0.031 mV | 0.063 mV | SIGNOFF PASS |
+| boas_latch | decision time at 1 mV, at most 5 ns | 2.80 ns | 5.10 ns | 2.05 ns | SIGNOFF OPEN, pending |
+
+Everything unmet or not built is listed in signoff/pending, which `make test` prints. In that run
+boas and boas_latch ended SIGNOFF OPEN and the other three configurations SIGNOFF PASS. Of its 25
+minutes, the 144 offset runs took most: a low-range run takes a median of 43 s of CPU and a
+high-range run 87 s, because each high-range transient waits the 2 us settling mask after the
+release. The channel benches start X, Y, VRST and both columns at their operating levels (design
+note "Operating points the channel does not power up into").
+
+## Records
+
+Sweeps too long for CI are make targets on bench/records.toml, whose rows carry the project's own
+limits. Each ran on commit a077e77 on 2026-12-20 and keeps its whole output in build/records/.
+
+| Target | What it runs | Result |
+|---|---|---|
+| untrimmed_record | offset with the code at zero, 20 mismatch samples at tt | low: mean +1.6 nA, sigma 23.7 nA, -37 to +46 nA; high: mean +55 nA, sigma 262 nA, -545 to +530 nA. Every sample lies inside the trim span, but the span covers only 3.1 and 2.65 sigma (open, trim_span) |
+| sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -9 to +7 low, -5 to +6 high) |
+| first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -11 to +8) |
+| overload_record | the function sequence at tt, ss and ff, whose cases include twice full scale on one column and then a 3% case of the other sign, in each range | no wrong decision at tt, ss or ff |
+| crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met but one: the low catch holds X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives (open, crossed_catch_low_hold). The catch's stretch row on its short dip (0.21 to 0.23 V against 0.3 V) misses there as at every corner |
 
 ## Pins
 
-| Pin | Direction | Meaning |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| COLP, COLN | current in | column currents, held at VREF |
-| VREF | in | column reference, 0.80 V |
-| IBIAS | current in | 1 uA reference, temperature independent |
-| CLK | in | 100 MHz |
-| RST_N | in | asynchronous reset, low active |
-| RANGE | in | 0 low range, 1 high range |
-| TRIM_LO[4:0], TRIM_HI[4:0] | in | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude |
-| DOUT | out | 1 when I_P > I_N |
-| VALID | out | DOUT is a settled decision |
-| LOAD | out | high during the reset phase; the array applies new column currents at its rising edge |
+| Pin | Direction | Range | Meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| COLP, COLN | current in | 20 nA to 1 uA (low), 0.2 to 10 uA (high) | column currents, each pin held at VREF; over the integration windows it moves by up to 6.6 mV in the low range and 28 mV in the high range |
+| VREF | in | 0.80 V | column reference; the VRST divider takes about 0.4 uA from it |
+| IBIAS | current in | 1 uA | reference current, temperature independent; the pin sits one NMOS V_GS above VSS |
+| CLK | in | 100 MHz, 0 to VDD | |
+| RST_N | in | 0 to VDD | asynchronous reset, low active |
+| RANGE | in | 0 to VDD | 0 low range, 1 high range |
+| TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB (5.0 nA low, 49.8 nA high at tt) |
+| DOUT | out | 0 to VDD | 1 when I_P > I_N |
+| VALID | out | 0 to VDD | DOUT is a settled decision |
+| LOAD | out | 0 to VDD | high exactly while the core is in reset; the array applies new column currents at its rising edge |
 
-DOUT and VALID change together at the CLK edge at which LOAD rises, so at that edge they hold the
-result of the conversion that has just ended. The first conversion starts at the third CLK edge after
-RST_N is released. VALID stays low for the conversion under way and the next one after RST_N is
-released, and after a registered RANGE change also until 200 CLK (2 us) have passed, while the pedestal
-and DAC references settle. RANGE and the trim code are registered only at the start of a conversion.
+## Timing
+
+A conversion is ten ticks: three of reset, six of integration and one of LATCH. A tick is one CLK
+period in the high range and ten in the low range.
+
+| Phase | Low range | High range |
+|---|---|---|
+| Conversion | 100 CLK, 1 us | 10 CLK, 100 ns |
+| Reset, LOAD high | 30 CLK, 300 ns | 3 CLK, 30 ns |
+| Integration | 60 CLK, 600 ns | 6 CLK, 60 ns |
+| LATCH high | 10 CLK, 100 ns | 1 CLK, 10 ns |
+| LATCH rise to CMP, 1 mV at the input (extracted latch) | at most 5.1 ns | at most 5.1 ns |
+
+LOAD and RST come from one register, so integration starts at the CLK edge at which LOAD falls. In the
+channel benches the core's switches open 0.12 ns after LOAD falls (tt). DOUT and VALID change together
+at the CLK edge at which LOAD rises, so at that edge they hold the result of the conversion that has
+just ended.
+
+RANGE and the trim code are registered at the CLK edge at which LOAD rises. TRIM_LO and TRIM_HI have
+no synchronizer, so they must be stable from one CLK period before that edge until one after it; the
+simplest rule is to change them only while LOAD is low. RANGE passes a two-stage synchronizer, so a
+change is taken at the first LOAD rise that comes at least two CLK periods after it.
+
+The first conversion starts at the third CLK edge after RST_N is released. VALID stays low for the
+conversion under way and the next one after a release, and after a registered RANGE change until
+200 CLK (2 us) have passed, while the pedestals and the DAC settle. The core runs the low range during
+reset, so a release with RANGE high counts as a range change and VALID rises 2 us later.
 
 ## Using it
 
-The project needs the machine's ngspice 45, Verilator, Icarus Verilog, Python 3 and `signoff`, the
-sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failing item is listed in signoff/pending.
+The project needs the machine's ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 ```
 make        # builds the cosimulated sequencer and runs the channel at typical, printing its decisions
-make test   # what CI runs: builds, the project's own tests, signoff run on signoff/boas.toml, the open items
+make test   # what CI runs: builds, draws the layouts, the project's own tests, signoff run on every
+            # configuration in signoff/, and the open items
+make records  # the recorded sweeps below, each also a target of its own
 ```
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block: boas_bias, boas_clamp, boas_mirror, boas_trimdac, boas_integrator, boas_latch, and boas_core that wires them |
+| ip/ | one SPICE subcircuit a block: boas_bias, boas_clamp, boas_mirror, boas_trimdac, boas_integrator, boas_catch, boas_latch, and boas_core that wires them |
 | rtl/ | boas_seq, the sequencer |
-| bench/ | one ngspice deck a row of the specification; bench/lib holds the array column, the channel with its cosimulated sequencer, the bench stimulus and the shared measurement fragments |
-| signoff/ | the configuration, the locked limits and the open items |
-| tests/ | logic testbenches, block decks, tests of the measurement fragments, and their inputs in tests/cases |
+| layout/ | one Magic Tcl script a drawn block (mirror, integrator, latch); `make layout` writes build/layout/ |
+| bench/ | one ngspice deck a row of the specification; bench/blocks holds the block benches, bench/lib the array column, the channel with its cosimulated sequencer, the bench stimulus and the shared measurement fragments, and bench/records.toml the configuration of the recorded sweeps |
+| signoff/ | the configurations (boas.toml with the locked limits, blocks.toml, one for each drawn block) and the open items |
+| tests/ | logic testbenches, tests of the measurement fragments, planted faults, and their inputs in tests/cases |
 | doc/ | the design review and the design notes |

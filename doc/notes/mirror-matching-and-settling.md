@@ -57,12 +57,11 @@ only term (75 nA over 3.5 times 2.01 uA, 750 nA over 3.5 times 13.1 uA):
 | Low | 0.99% | 0.91% | 0.80% | 1.07% |
 | High | 1.70% | 1.58% | 1.40% | 1.64% |
 
-At tt the high-range term is 207 nA. The channel itself, measured with the code at zero on 20
-samples, has an untrimmed sigma of 135 nA in the high range and 13.8 nA in the low range (design
-note "Untrimmed offset and the trim span"), below the mirror's own term, so the span covers the
-channel at more than 5 sigma. A larger pair would match better but does not fit its time constant
-at the present current, so a fix would need more current at the bottom of the range (a larger
-pedestal) as well.
+At tt the high-range term is 207 nA, the largest part of the channel's untrimmed sigma of 262 nA
+(low range: 18.3 of 23.7 nA, design note "Untrimmed offset and the trim span"). With the other terms
+added, the spans cover the channel at only 3.1 sigma (low) and 2.65 sigma (high). A larger pair would
+match better but does not fit its time constant at the present current, so a fix would need more
+current at the bottom of the range (a larger pedestal) as well.
 
 ## What this does to the budgets
 

@@ -5,7 +5,8 @@ Their gate REF comes from a diode of the same units on a reference sink of five 
 series. The diode has 4 units in the high range and 40 in the low range, so with a 0.20 uA
 reference a unit carries 50 nA or 5 nA. With the 4-bit magnitude that gives a span of ±75 nA and
 ±750 nA, which covers the untrimmed offset of the budget (21.5 nA and 214 nA, one sigma) to 3.5
-sigma. The first circuit had a 37 nA and 3.7 nA LSB from a 0.186 uA reference on 5 and 50 units,
+sigma. The channel as measured later has 23.7 nA and 262 nA, which these spans cover to only 3.1
+and 2.65 sigma (design note "Untrimmed offset and the trim span"). The first circuit had a 37 nA and 3.7 nA LSB from a 0.186 uA reference on 5 and 50 units,
 and its span of ±56 nA and ±555 nA reached only 2.6 sigma.
 
 ## Sizing
