@@ -48,8 +48,8 @@ its last run gave. The runs are named in the README's table of results.
      - The sign budget had no line for the mirror's gain error, which alone takes the 30 nA step.
      - major
      - Gain-error lines in the sign budget and a line for the clamp OTA offset. The mirror as built
-       reaches 2.9% (low) and 4.6% (high) at 3 sigma in a 20-sample block run, above the 2% and
-       3% planned; this is open and recorded in the mirror's design note.
+       reaches 2.7% (low) and 4.7% (high) at 3 sigma in a 20-sample block run, above the 2% and
+       3% of the sign budget (design note "Mirror: matching against gate settling").
      - make sign_mismatch_record, sign_low and sign_high on six mismatch samples at tt: recorded in
        the README
    * - R5
@@ -174,7 +174,7 @@ its last run gave. The runs are named in the README's table of results.
        signoff runs their corners.
      - signoff run on blocks.toml in CI
    * - C9
-     - The documents referred to a plan and stages outside the project, and the README had no timing
+     - The documents referred to documents outside the project, and the README had no timing
        table, pin ranges or setup rule for TRIM.
      - minor
      - README, Pins and Timing.

@@ -10,5 +10,6 @@ window with 5 ns steps leaves too few points around RST and LATCH for a 3% case 
 few millivolts at ff.
 
 Fix: the high-range benches (offset_high, sign_high) step at 2 ns again; the low-range ones, whose
-window is 600 ns, keep 5 ns. The high-range offset run is back near 38 s of CPU, against the 20 s the
-plan budgets; that budget is not met.
+window is 600 ns, keep 5 ns. The high-range offset run is back near 38 s of CPU, against a budget of
+20 s, which is not met. It now takes a median of 87 s, because each high-range transient also waits
+the 2 us settling mask after the release.

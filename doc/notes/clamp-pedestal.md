@@ -1,6 +1,6 @@
 # Pedestal: split by range instead of cascoded
 
-The plan gives each clamp one cascoded pedestal source that carries 1.5 uA in the low range and 8 uA
+The first design gave each clamp one cascoded pedestal source that carries 1.5 uA in the low range and 8 uA
 in the high range. Two things break that.
 
 Headroom. At ss, 1.62 V, the pedestal sits between VDD and the column at 0.8 V, so it has 0.82 V. A

@@ -7,7 +7,7 @@ Each pair has to settle with a gate time constant under a fifth of RST at the lo
 two requirements pull against each other harder than the first estimate assumed, and this note records
 where we ended up.
 
-## Why the planned areas do not fit
+## Why the first estimated areas do not fit
 
 The first estimate took about 300 um2 per device for 2% gain error at 3 sigma (low range) and about
 70 um2 for 3% (high range). Gain error from threshold mismatch is gm/I times the pair's threshold
@@ -78,7 +78,7 @@ cascodes sat at 0.13 to 0.15 V in the low range but fell to 0.07 V at 18.6 uA, s
 high pair left saturation and the gain error at V(X) = 0.3 V reached -0.47%. A range-switched pair
 of L=8 diodes failed the same way once the cascode was narrowed to 20/0.5 (0.07 V, -0.84%). The
 bias now has two diodes on 0.5 uA from VBP, both in the low range and one in the high range.
-That is lower than the 0.2 V of the plan because X can fall to 0.3 V and XMC2 needs about 0.14 V.
+That is lower than the 0.2 V first aimed at because X can fall to 0.3 V and XMC2 needs about 0.14 V.
 With two L=12 diodes the high pair's output drain fell to 0.0987 V at 18.75 uA, ss, 0 C and V(X) =
 0.3 V, just under the 0.10 V floor. The high-range diode is now L=13, which lifts the drains by
 7 mV in the high range and by 2 to 3 mV in the low range, where the top at ff reaches 0.1597 V
