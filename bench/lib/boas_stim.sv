@@ -6,6 +6,8 @@ module boas_stim #(
     parameter int MASK_CYCLES       = 200,
     parameter int RESET_CYCLES      = 20,
     parameter int RANGE_EDGE_CYCLES = 37,
+    // A trim search runs with I_P this many codes below mid-scale and I_N as many above, half an LSB
+    // in both ranges, so the code it ends on leaves the offset within half an LSB.
     parameter int TRIM_SPLIT        = 5
 ) (
     input  logic        clk,
@@ -73,10 +75,10 @@ module boas_stim #(
 
     function automatic entry_t make_entry(input int p, input int n, input bit judged);
         entry_t e;
-        e.p        = 16'(p);
-        e.n        = 16'(n);
-        e.expect_p = p > n;
-        e.judged   = judged;
+        e.p         = 16'(p);
+        e.n         = 16'(n);
+        e.expect_p  = p > n;
+        e.judged    = judged;
         e.sign_case = judged && (p > n ? p - n : n - p) <= 2 * HALF_CASE;
         return e;
     endfunction
@@ -301,7 +303,7 @@ module boas_stim #(
             next_n        = 16'(MID);
             next_expect   = 1'b0;
             next_judged   = 1'b0;
-            next_case    = 1'b0;
+            next_case     = 1'b0;
         end else begin
             // the result of the conversion that ends here
             known = (^{valid, dout}) !== 1'bx;
@@ -332,7 +334,7 @@ module boas_stim #(
             next_n      = hold_n;
             next_expect = 1'b0;
             next_judged = 1'b0;
-            next_case  = 1'b0;
+            next_case   = 1'b0;
             applied     = 1'b0;
             for (int guard = 0; guard < 4 && !applied; guard++) begin
                 {op, arg} = plan_step(cfg_mode, cfg_range, plan_index);
@@ -424,7 +426,7 @@ module boas_stim #(
                             next_n      = entry.n;
                             next_expect = entry.expect_p;
                             next_judged = entry.judged;
-                            next_case  = entry.sign_case;
+                            next_case   = entry.sign_case;
                             list_index++;
                             applied = 1'b1;
                         end else begin
@@ -477,7 +479,7 @@ module boas_stim #(
         run_trim   = start_trim;
         run_expect = next_expect;
         run_judged = next_judged;
-        run_case  = next_case;
+        run_case   = next_case;
         run_scale  = started_now ? next_range_goal : range_pin;
 
         code_p     <= next_p;
