@@ -79,7 +79,9 @@ Everything unmet or not built is listed in signoff/pending, which `make test` pr
 boas and boas_latch ended SIGNOFF OPEN and the other three configurations SIGNOFF PASS. Of its 25
 minutes, the 144 offset runs took most: a low-range run takes a median of 43 s of CPU and a
 high-range run 87 s, because each high-range transient waits the 2 us settling mask after the
-release. The channel benches start X, Y, VRST and both columns at their operating levels (design
+release. The same check on commit 876750a, whose circuits and benches are the same, gave the same
+figures in 30 min 49 s (233 CPU-minutes, offset runs 61 s and 110 s), so the whole CI sits at about
+the 30-minute aim and can run over it. The channel benches start X, Y, VRST and both columns at their operating levels (design
 note "Operating points the channel does not power up into").
 
 ## Records
