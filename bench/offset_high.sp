@@ -8,8 +8,9 @@ BOAS high-range residual offset after trim, mid-scale common mode
 .control
 set t_step = 2n
 set rsel_v = 1.8
-set t_trim = 3.6u
-set t_search = 3.9u
+set t_trim = 5u
+set t_search = 6u
+set t_period = 100n
 set lsb_na = 5
 .endc
 .include bench/lib/trim_search.sp

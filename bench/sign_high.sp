@@ -8,8 +8,8 @@ BOAS high-range sign at 3% of full scale over the common-mode range, 10 MS/s
 .control
 set t_step = 2n
 set rsel_v = 1.8
-set t_trim = 3.6u
-set t_sign = 10.8u
+set t_trim = 5u
+set t_sign = 14u
 .endc
 .include bench/lib/trim_search.sp
 .include bench/lib/sign_cases.sp

@@ -7,7 +7,8 @@ BOAS high-range offset with the trim code at zero, mid-scale common mode, 27 C a
 .include bench/lib/sources.sp
 .control
 set t_step = 2n
-set t_search = 3.9u
+set t_search = 6u
+set t_period = 100n
 set lsb_na = 5
 alter vrsel dc=1.8
 * code zero: sign bit set, magnitude zero

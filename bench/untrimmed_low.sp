@@ -6,8 +6,9 @@ BOAS low-range offset with the trim code at zero, mid-scale common mode, 27 C an
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
 .control
-set t_step = 5n
-set t_search = 14.5u
+set t_step = 10n
+set t_search = 20u
+set t_period = 1u
 set lsb_na = 0.5
 alter vrsel dc=0
 * code zero: sign bit set, magnitude zero

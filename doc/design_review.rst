@@ -124,11 +124,14 @@ its last run gave. The runs are named in the README's table of results.
        2.6 sigma.
      - major
      - The untrimmed offset is measured on 20 samples with exact currents: 23.7 nA (low) and 262 nA
-       (high). The LSB is 5.0 nA and 49.8 nA, and the search ends within half an LSB (P1). The
-       spans reach only 3.1 and 2.65 sigma about the mean, and the low sigma is above the 20 nA
-       that the budget needs (design note "Untrimmed offset and the trim span").
-     - make untrimmed_record (recorded in the README): open, signoff/pending; trimdac_codes rows in
-       blocks.toml; offset rows: met on the six samples of the lock
+       (high), and 25.3 nA and 258 nA on the final circuit. The LSB is now 6.1 nA and 66 nA, whose
+       spans reach 3.58 and 3.74 sigma of the final figures about the mean, and the search ends
+       within 3.06 nA and 37 nA (P1). The low sigma stays above 20 nA,
+       and the design note "Untrimmed offset and the trim span" shows why no size of the mirror or
+       pedestal brings it much lower within the mirror's 60 ns time constant, and what that leaves
+       of the after-trim budget.
+     - make untrimmed_record (recorded in the README); trimdac_codes rows in blocks.toml; offset
+       rows on the six samples of the lock (README)
    * - C3
      - The clamp OTA tail ran in triode (0.33 V against 0.41 V of V_DSAT at tt, 0.11 V at ss), which
        made the loop 40% slower at ss.
@@ -183,7 +186,8 @@ its last run gave. The runs are named in the README's table of results.
      - A search that stops at the first code at which DOUT falls leaves 0 to +1 LSB, 16 nA after trim
        against 15.
      - major
-     - The trim search runs with I_P half an LSB below I_N, so it ends within half an LSB.
+     - The trim search runs with I_P about half an LSB below I_N (3.0 nA and 30 nA), so it ends
+       within 3.06 nA of 6.1 nA and 37 nA of 66 nA.
      - tb_stim checks the search currents and codes; offset_low, offset_high at every corner and
        sample: met
    * - P2
@@ -209,12 +213,15 @@ its last run gave. The runs are named in the README's table of results.
        catch levels out of their window.
      - major
      - VRST is 9/16 of VREF from sixteen equal poly units (design note "VRST from VREF by a ratio").
-     - bias_vrst rows in blocks.toml: met at every corner; catch benches at the crossed corners: one
-       miss of 2 mV, listed in signoff/pending
+     - bias_vrst rows in blocks.toml: met at every corner; catch benches at the crossed corners
+       (make crossed_corners): met, after the low catch's threshold was raised by 10 mV (design note
+       "Overflow catches")
    * - P6
      - The first circuit's CI took 32 to 34 minutes, and extracted netlists, three drawn blocks,
        block benches and faults all add to it.
      - major
      - Faults are aimed at block benches and layouts, crossed corners and mismatch sweeps are make
-       targets, and no own test repeats a signoff run.
+       targets, and no own test repeats a signoff run. The trim, threshold and sign transients stop
+       when the stimulus reports its search done (ngspice's stop when), so a run no longer simulates
+       the margin that a fixed end time kept for the slowest search.
      - the whole CI in a clean clone, timed (README)

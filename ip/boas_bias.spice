@@ -93,5 +93,5 @@ XCVR4 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 XRHSRC VGH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; about 0.1 uA
 XRH VGH VGH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58    ; four high sense devices wide
 XRLSNK VGL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58    ; about 55 nA
-XRL VGL VGL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58    ; two low sense devices wide
+XRL VGL VGL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58    ; 1.75 low sense devices wide, for 0.3 V at ff and 70 C
 .ends boas_bias

@@ -29,22 +29,23 @@ xdumx db X db db sky130_fd_pr__pfet_01v8_lvt w=9.5 l=3 ad=2.755 as=2.755 pd=19.5
 xdumy db Y db db sky130_fd_pr__pfet_01v8_lvt w=9.5 l=3 ad=2.755 as=2.755 pd=19.58 ps=19.58
 
 * regeneration
-xlpx outx outy px VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; 2.8 mV sigma each, about a third reaches the input
-xlpy outy outx py VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlnx outx outy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlny outy outx VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpx outx outy px VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; small, as the input pair's current charges it; shorter ones leak too much at ff
+xlpy outy outx py VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.45 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlnx outx outy VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58    ; at l=0.15 the ff offset rises to 3.4 mV
+xlny outy outx VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* reset to VSS
-xrpx px lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrpy py lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Reset to VSS. As the tail rises, the input pair's channel charge pulls px and py about 0.5 V
+* below VSS, where their resets clamp them, so the threshold mismatch of those two reaches the input.
+xrpx px lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26    ; long, for matching
+xrpy py lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xrox outx lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xroy outy lb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * output buffers, equal loads on both sides
-xsxn setb outx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsxp setb outx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xsyn resetb outy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsyp resetb outy VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsxn setb outx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; equal widths trip early, still above the losing output's peak
+xsxp setb outx VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsyn resetb outy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsyp resetb outy VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NAND SR latch, holds while both StrongARM outputs are low
 xq1p q setb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

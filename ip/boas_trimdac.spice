@@ -1,4 +1,4 @@
-* BOAS trim DAC: signed binary PMOS current DAC, 5 nA or 50 nA LSB by RANGE
+* BOAS trim DAC: signed binary PMOS current DAC, 6.1 nA or 67 nA LSB by RANGE
 
 .subckt boas_trimdac VDD VSS COLP COLN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RANGE VBN VBP
 
@@ -13,12 +13,12 @@ XREF_SINK4 REF_S3 VBN REF_S4 VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0
 XREF_SINK5 REF_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.15 L=2 ad=0.62 as=0.62 pd=4.88 ps=4.88
 
 * unit gate
-* The diode is made of unit devices, 4 in the high range and 40 in the low range, so a unit
-* carries 50 nA or 5 nA at every temperature. Each is its own instance and draws its own mismatch.
+* The diode is made of unit devices, 3 in the high range and 33 in the low range, so a unit
+* carries 67 nA or 6.1 nA at every temperature. The spans of 15 units cover 3.5 sigma of the
+* untrimmed offset in each range. Each unit is its own instance and draws its own mismatch.
 XDIODE_HIGH1 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_HIGH2 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_HIGH3 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_HIGH4 REF REF VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_LOW1 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_LOW2 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_LOW3 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,16 +49,10 @@ XDIODE_LOW27 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 
 XDIODE_LOW28 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_LOW29 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDIODE_LOW30 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW31 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW32 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW33 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW34 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW35 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDIODE_LOW36 LOW_DRAIN LOW_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low-range diode switching
-* In the high range the 36 low-range units are kept at the low-range gate voltage by a sink of
-* 0.9 times the reference, their share in the low range. Left unbiased, they made the DAC take
+* In the high range the 30 low-range units are kept at the low-range gate voltage by a sink of
+* 30/33 of the reference, their share in the low range. Left unbiased, they made the DAC take
 * more than 3 us to settle after a RANGE change; biased, it takes under 2 us.
 * The gate joins REF through its own switch, so the drain switch's drop does not matter.
 * REF sits 0.52 to 1.18 V over the corners, so the switches are transmission gates.
@@ -71,11 +65,11 @@ XLOW_GATE_SW_P LOW_GATE RANGE REF VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0
 XLOW_PARK_SW_N LOW_GATE RANGE LOW_DRAIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLOW_PARK_SW_P LOW_GATE RANGE_B LOW_DRAIN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPARK_EN LOW_DRAIN RANGE PARK_S0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPARK_SINK1 PARK_S0 VBN PARK_S1 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
-XPARK_SINK2 PARK_S1 VBN PARK_S2 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
-XPARK_SINK3 PARK_S2 VBN PARK_S3 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
-XPARK_SINK4 PARK_S3 VBN PARK_S4 VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
-XPARK_SINK5 PARK_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.94 L=2 ad=0.56 as=0.56 pd=4.46 ps=4.46
+XPARK_SINK1 PARK_S0 VBN PARK_S1 VSS sky130_fd_pr__nfet_01v8 W=1.95 L=2 ad=0.57 as=0.57 pd=4.48 ps=4.48
+XPARK_SINK2 PARK_S1 VBN PARK_S2 VSS sky130_fd_pr__nfet_01v8 W=1.95 L=2 ad=0.57 as=0.57 pd=4.48 ps=4.48
+XPARK_SINK3 PARK_S2 VBN PARK_S3 VSS sky130_fd_pr__nfet_01v8 W=1.95 L=2 ad=0.57 as=0.57 pd=4.48 ps=4.48
+XPARK_SINK4 PARK_S3 VBN PARK_S4 VSS sky130_fd_pr__nfet_01v8 W=1.95 L=2 ad=0.57 as=0.57 pd=4.48 ps=4.48
+XPARK_SINK5 PARK_S4 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.95 L=2 ad=0.57 as=0.57 pd=4.48 ps=4.48
 
 * sign decode
 * Logic at L=0.5 leaks a few nA at ff, 70 C, where L=0.15 leaked 30 nA.

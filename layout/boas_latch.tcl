@@ -142,18 +142,23 @@ m1 -9.655 54 9.655 54
 foreach {name side} {inxa -1 inya 1 inyb -1 inxb 1} { tie $name $side 54 }
 
 # regeneration, output buffers and resets
-dev lpx pfet_01v8_lvt 8 0.5 -1.23 33.5
-dev lpy pfet_01v8_lvt 8 0.5 1.23 33.5
-dev sxp pfet_01v8 0.84 0.15 -3.515 30.5
-dev syp pfet_01v8 0.84 0.15 3.515 30.5
-dev rpx nfet_01v8 0.84 0.15 -7.52 36.5
-dev rpy nfet_01v8 0.84 0.15 7.52 36.5
-dev lnx nfet_01v8 2 0.35 -1.23 25
-dev lny nfet_01v8 2 0.35 1.23 25
-dev sxn nfet_01v8 0.42 0.15 -3.515 25
-dev syn nfet_01v8 0.42 0.15 3.515 25
+dev lpx pfet_01v8_lvt 4 0.45 -1.23 32
+dev lpy pfet_01v8_lvt 4 0.45 1.23 32
+dev sxp pfet_01v8 1 0.15 -3.515 30.5
+dev syp pfet_01v8 1 0.15 3.515 30.5
+dev rpx nfet_01v8 0.84 0.8 -7.52 36.5
+dev rpy nfet_01v8 0.84 0.8 7.52 36.5
+dev lnx nfet_01v8 1.5 0.35 -1.23 25
+dev lny nfet_01v8 1.5 0.35 1.23 25
+dev sxn nfet_01v8 1 0.15 -3.515 25
+dev syn nfet_01v8 1 0.15 3.515 25
 dev rox nfet_01v8 0.84 0.15 -5.625 25
 dev roy nfet_01v8 0.84 0.15 5.625 25
+
+# The wells of the regeneration PMOS and the output-buffer PMOS, all on VDD, are joined, since their
+# generated edges leave gaps below the nwell spacing.
+rect nwell -4.57 28.905 4.57 32.095
+rect nwell -2.46 28.905 2.46 35.095
 
 # SR latch and output
 dev q1p pfet_01v8 0.84 0.15 -4.22 19.5
@@ -217,12 +222,13 @@ wire metal3 0.15 -1.33 $track(outy) 5.405 $track(outy)
 foreach {s a b} {-1 x y 1 y x} {
     set own $track(out$a)
     set other $track(out$b)
-    strip lp$a $s 3.7
-    drop [list [stripx lp$a $s] 37.2] $track(p$a)
-    strip lp$a [expr {-$s}] -3.7
+    set yp [lindex $dev(lp$a) 4]
+    strip lp$a $s 1.6
+    drop [list [stripx lp$a $s] [expr {$yp + 1.6}]] $track(p$a)
+    strip lp$a [expr {-$s}] -1.6
     strip ln$a [expr {-$s}]
     set xd [stripx lp$a [expr {-$s}]]
-    m2 $xd 29.8 $xd 25
+    m2 $xd [expr {$yp - 1.6}] $xd 25
     via2 $xd $own
     set g [gate lp$a -1 [expr {0.1 * $s}]]
     m2 {*}$g {*}[gate ln$a 1 [expr {0.1 * $s}]]

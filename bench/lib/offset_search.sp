@@ -1,16 +1,25 @@
 * Threshold search with the held code, then the column currents measured at the trip point. Needs:
-* lsb_na (nA of I_P - I_N per threshold step), t_search. The stimulus keeps the threshold pair on the
-* columns once it is done, and the mean I_P - I_N over the second whole period after that is the figure.
+* lsb_na (nA of I_P - I_N per threshold step), t_search (latest end) and t_period (one conversion).
+* The stimulus keeps the threshold pair on the columns once it is done, and the mean I_P - I_N over
+* the second whole period after that is the figure.
 .control
 alter vm0 dc=1.8
 save res_done res_thr res_nconv loada v.xrig.vmp#branch v.xrig.vmn#branch
-* run a little past the measuring time, whose last point can fall short of it
-let t_run = $t_search + 20n
-tran $t_step $&t_run
+* The run stops two periods and a tenth after the search is done, past the measuring period, and
+* t_search bounds a search that never ends.
+stop when v(res_done) > 0.5
+tran $t_step $t_search
+let t_measured = time[length(time) - 1] + 2.1*$t_period
+if v(res_done)[length(time) - 1] gt 0.5
+  delete all
+  stop when time > $&t_measured
+  resume
+end
+delete all
 let load_v = v(loada)
 let column_difference = i(v.xrig.vmp) - i(v.xrig.vmn)
-meas tran search_done find v(res_done) at=$t_search
-meas tran threshold find v(res_thr) at=$t_search
+let search_done = v(res_done)[length(time) - 1]
+let threshold = v(res_thr)[length(time) - 1]
 let command_offset = threshold*$lsb_na
 .include bench/lib/trip_current.sp
 if $trim_done gt 0.5

@@ -1,5 +1,5 @@
 * Trim search at 27 C and 1.8 V, then back to the row's supply and temperature with the code held.
-* Needs: rsel_v (0 or 1.8), t_trim. Leaves: trim_code, and the preset sources set to it.
+* Needs: rsel_v (0 or 1.8), t_trim (latest end). Leaves: trim_code, and the preset sources set to it.
 .control
 op
 let row_temp = v(tsense)
@@ -16,11 +16,13 @@ alter vm1 dc=0
 alter vm0 dc=0
 alter vrsel dc=$rsel_v
 save res_done res_trim res_nconv
-* run a little past the measuring time, whose last point can fall short of it
-let t_run = $t_trim + 20n
-tran $t_step $&t_run
-meas tran trim_done find v(res_done) at=$t_trim
-meas tran trim_code find v(res_trim) at=$t_trim
+* The run stops 10 ns after the search is done, once the result words have settled, and t_trim
+* bounds a search that never ends.
+stop when v(res_done) > 0.5
+tran $t_step $t_trim
+.include bench/lib/settle_after_stop.sp
+let trim_done = v(res_done)[length(time) - 1]
+let trim_code = v(res_trim)[length(time) - 1]
 let found = floor(trim_code + 0.5)
 set trim_done = $&trim_done
 set trim_code = $&found

@@ -39,17 +39,17 @@ set trim_ok = 0
 set offset_ok = 0
 save res_done res_err res_thr res_trim res_nconv ctrlp ctrln
 
-* The fake core's offset is 150 nA toward COLP in the high range. With I_P 25 nA below I_N the search
-* ends at the smallest d with 150 - 25 - 50 d <= 0, which is 3.
+* The fake core's offset is 150 nA toward COLP in the high range. With I_P 30 nA below I_N the search
+* ends at the smallest d with 150 - 30 - 50 d <= 0, which is 3.
 tran 2n 10u
 rusage trantime
 meas tran trim_done find v(res_done) at=10u
 meas tran trim_code find v(res_trim) at=10u
 meas tran trim_errors find v(res_err) at=10u
 meas tran trim_time when v(res_done)=0.5 rise=1
-* I_P during the search is 5 codes below mid-scale, 2035 codes of 2.5 nA
+* I_P during the search is 6 codes below mid-scale, 2034 codes of 2.5 nA
 meas tran mid_high find v(ctrlp) at=1u
-let ok = abs(trim_done - 1) lt 0.01 and abs(trim_code - 3) lt 0.01 and abs(trim_errors) lt 0.01 and abs(mid_high - 5.0875) lt 1e-3
+let ok = abs(trim_done - 1) lt 0.01 and abs(trim_code - 3) lt 0.01 and abs(trim_errors) lt 0.01 and abs(mid_high - 5.085) lt 1e-3
 set trim_ok = $&ok
 
 * Low range, preset d = -3 adds 15 nA to COLP, offset 10.25 nA: 2 t 0.25 nA + 25.25 nA > 0 from t = -50.

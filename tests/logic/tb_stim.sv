@@ -55,7 +55,7 @@ module tb_stim;
         conversion++;
         current_p  = code_p * (scale_high ? 2.5 : 0.25);
         current_n  = code_n * (scale_high ? 2.5 : 0.25);
-        trim_na    = trim_q[3:0] * (range_q ? 50.0 : 5.0);
+        trim_na    = trim_q[3:0] * (range_q ? 66.67 : 6.06);
         difference = current_p - current_n + (range_q ? offset_high_na : offset_low_na) + (trim_q[4] ? -trim_na : trim_na);
         #0.5 cmp = difference > 0.0;
         if (scale_high != range_q) scale_mismatch++;
@@ -125,22 +125,22 @@ module tb_stim;
 
         // trim search with I_P half an LSB below I_N: the code that leaves the offset within half an LSB
         if (scenario == "trim_low_plus") begin
-            mode = 0; rsel = 0; offset_low_na = 18.0;
+            mode = 0; rsel = 0; offset_low_na = 24.0;
             run(20); expect_clean();
             check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
             check(signed_trim(trim_lo) == 4 && trim_hi == 0, "trim pins");
-            check(applied[first_valid_rise] == {16'd2035, 16'd2045}, "search currents not half an LSB apart");
+            check(applied[first_valid_rise] == {16'd2034, 16'd2046}, "search currents not half an LSB apart");
         end else if (scenario == "trim_low_minus") begin
-            mode = 0; rsel = 0; offset_low_na = -30.0;
+            mode = 0; rsel = 0; offset_low_na = -36.0;
             run(20); expect_clean();
             check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "trim_high_plus") begin
-            mode = 0; rsel = 1; offset_high_na = 180.0; offset_low_na = -50.0;
+            mode = 0; rsel = 1; offset_high_na = 250.0; offset_low_na = -50.0;
             run(6); expect_clean();
             check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
             check(signed_trim(trim_hi) == 4 && trim_lo == 0, "trim pins");
         end else if (scenario == "trim_high_minus") begin
-            mode = 0; rsel = 1; offset_high_na = -300.0;
+            mode = 0; rsel = 1; offset_high_na = -400.0;
             run(6); expect_clean();
             check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "offset_low_plus37") begin
@@ -164,8 +164,8 @@ module tb_stim;
             check(applied[applied.size() - 1] == {16'd2077, 16'd2003}, "threshold pair not held");
             check(applied[done_rise - 1] == {16'd2077, 16'd2003}, "threshold pair not applied at the end");
         end else if (scenario == "offset_low_preset") begin
-            // preset d = -2 adds 10 nA to COLP
-            mode = 1; rsel = 0; preset = 5'b00010; offset_low_na = -28.25;
+            // preset d = -2 adds 12.12 nA to COLP
+            mode = 1; rsel = 0; preset = 5'b00010; offset_low_na = -30.37;
             run(15); expect_clean();
             check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
             check(trim_lo == 5'b00010 && $signed(res_trim) == -2, "preset pins");
@@ -174,8 +174,8 @@ module tb_stim;
             run(5); expect_clean();
             check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
         end else if (scenario == "offset_high_preset") begin
-            // preset d = +3 takes 150 nA from the difference
-            mode = 1; rsel = 1; preset = 5'b10011; offset_high_na = 417.5;
+            // preset d = +3 takes 200.01 nA from the difference
+            mode = 1; rsel = 1; preset = 5'b10011; offset_high_na = 467.51;
             run(5); expect_clean();
             check(signed_thr() == -53, $sformatf("threshold %0d, expected -53", signed_thr()));
             check(trim_hi == 5'b10011 && $signed(res_trim) == 3, "preset pins");
@@ -215,7 +215,7 @@ module tb_stim;
             check(res_err == 20, $sformatf("RES_ERR = %0d, expected the 20 -3%% cases", res_err));
         end else if (scenario == "function_clean") begin
             // function: both ranges, range edges, trim in each range
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -100.0;
+            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             run(80); expect_clean();
             check(signed_trim(trim_lo) == 2, $sformatf("low trim %0d, expected 2", signed_trim(trim_lo)));
             check(signed_trim(trim_hi) == -2, $sformatf("high trim %0d, expected -2", signed_trim(trim_hi)));
@@ -226,16 +226,16 @@ module tb_stim;
             check(range_pin == 1'b0, "not back in the low range");
             check(res_cases == 18, $sformatf("%0d judged 3%% cases, expected 18", res_cases));
         end else if (scenario == "function_rsel_high") begin
-            mode = 3; rsel = 1; offset_low_na = 10.0; offset_high_na = -100.0;
+            mode = 3; rsel = 1; offset_low_na = 10.0; offset_high_na = -120.0;
             run(80); expect_clean();
             check($signed(res_trim) == -2, $sformatf("RES_TRIM %0d, expected -2", $signed(res_trim)));
         end else if (scenario == "function_lockup") begin
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -100.0;
+            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             valid_low_after_range = 1;
             run(80);
             check(res_done !== 1'b1 && res_err > 0, "lock-up after a range change not caught");
         end else if (scenario == "function_wrong") begin
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -100.0;
+            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             // one case in each part: low range, high range, back in the low range
             flips = '{15, 60, 83};
             run(80);

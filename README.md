@@ -87,15 +87,16 @@ note "Operating points the channel does not power up into").
 ## Records
 
 Sweeps too long for CI are make targets on bench/records.toml, whose rows carry the project's own
-limits. Each ran on commit a077e77 on 2026-12-20 and keeps its whole output in build/records/.
+limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-20 on the
+circuits and benches of commit @RECORDS@, and keeps its whole output in build/records/.
 
 | Target | What it runs | Result |
 |---|---|---|
-| untrimmed_record | offset with the code at zero, 20 mismatch samples at tt | low: mean +1.6 nA, sigma 23.7 nA, -37 to +46 nA; high: mean +55 nA, sigma 262 nA, -545 to +530 nA. Every sample lies inside the trim span, but the span covers only 3.1 and 2.65 sigma (open, trim_span) |
-| sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -9 to +7 low, -5 to +6 high) |
-| first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -11 to +8) |
+| untrimmed_record | offset with the code at zero, 20 mismatch samples at tt | low: mean -0.9 nA, sigma 23.0 nA, -28 to +43 nA; high: mean +29 nA, sigma 248 nA, -470 to +510 nA. Every sample lies inside the trim span of ±91 nA and ±995 nA, which covers 3.9 sigma in both ranges |
+| sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -7 to +4 low, -4 to +3 high) |
+| first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -8 to +5) |
 | overload_record | the function sequence at tt, ss and ff, whose cases include twice full scale on one column and then a 3% case of the other sign, in each range | no wrong decision at tt, ss or ff |
-| crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met but one: the low catch holds X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives (open, crossed_catch_low_hold). The catch's stretch row on its short dip (0.21 to 0.23 V against 0.3 V) misses there as at every corner |
+| crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met. The low catch, which held X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives before its threshold was raised, holds 0.308 V there. The catch's stretch row on its short dip (0.22 to 0.23 V against 0.3 V) misses there as at every corner |
 
 ## Pins
 
@@ -108,7 +109,7 @@ limits. Each ran on commit a077e77 on 2026-12-20 and keeps its whole output in b
 | CLK | in | 100 MHz, 0 to VDD | |
 | RST_N | in | 0 to VDD | asynchronous reset, low active |
 | RANGE | in | 0 to VDD | 0 low range, 1 high range |
-| TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB (5.0 nA low, 49.8 nA high at tt) |
+| TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB (6.07 nA low, 66.3 nA high at tt) |
 | DOUT | out | 0 to VDD | 1 when I_P > I_N |
 | VALID | out | 0 to VDD | DOUT is a settled decision |
 | LOAD | out | 0 to VDD | high exactly while the core is in reset; the array applies new column currents at its rising edge |

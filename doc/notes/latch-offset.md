@@ -17,19 +17,23 @@ sigma of 24 samples against 3.5 mV.
 
 | Run | Samples | Sigma (mV) | Mean (mV) |
 |---|---|---|---|
-| Schematic, the row (`signoff sim signoff/blocks.toml latch_offset --corner tt -j 2`) | 24 | 3.10 | |
-| Schematic (the same with `--samples 100`) | 100 | 2.88 | 0.11 |
-| Extracted latch (`signoff sim signoff/boas_latch.toml latch_offset --corner tt --samples 100 -j 2`) | 100 | 3.71 | -0.30 |
+| Schematic, the row (`signoff sim signoff/blocks.toml latch_offset --corner tt -j 2`) | 24 | 2.68 | |
+| Schematic (the same with `--samples 100`) | 100 | 2.14 | |
+| Extracted latch (`signoff sim signoff/boas_latch.toml latch_offset --corner tt --samples 100 -j 2`) | 100 | 2.56 | -0.17 |
 
-The first circuit's estimate, 3.2 mV from 24 latches in one transient, agrees with the schematic
-figures within their spread. The drawn latch is worse: the wiring on px and py raises the sigma to
-3.7 mV, against a budget of 3 mV (design note "Latch layout").
+These are the figures of the present sizes, whose regeneration devices are smaller and whose px and
+py resets are longer than the first drawing's (design note "Latch layout"). The resets clamp px and
+py below VSS while the tail rises, so their threshold mismatch reaches the input, and at 0.84/0.15
+they were the largest term after the input pair. The first drawing gave 2.88 mV (schematic) and
+3.71 mV (extracted) on 100 samples.
 
 | Contribution (sigma at the input) | mV |
 |---|---|
 | Input pair, 42 um2 a side | 2.4 |
-| Everything else, the difference of the two other rows | about 1.6 |
-| Schematic, 100 samples | 2.9 |
+| Schematic, 100 samples | 2.14 |
+
+The input pair's own estimate is above the simulated total, so the pair's figure of 10.9 mV um is
+on the pessimistic side, and the rest is small.
 
 ## What did not work
 

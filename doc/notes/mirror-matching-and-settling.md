@@ -49,8 +49,8 @@ current of each range, with 50 fF on D (`signoff sim signoff/blocks.toml mirror_
 
 The gain error's standard deviation over 20 fixed-seed mismatch samples, at mid-scale with the
 pedestal (2.01 uA and 13.1 uA) and V(X) = 0.45 V (`signoff sim signoff/blocks.toml mirror_match
---corner C -j 2`), against the row's limit, which is the trim span at 3.5 sigma with the mirror as the
-only term (75 nA over 3.5 times 2.01 uA, 750 nA over 3.5 times 13.1 uA):
+--corner C -j 2`), against the row's limit, which is the first trim span at 3.5 sigma with the mirror
+as the only term (75 nA over 3.5 times 2.01 uA, 750 nA over 3.5 times 13.1 uA):
 
 | Pair | ss | tt | ff | Limit |
 |---|---|---|---|---|
@@ -59,15 +59,16 @@ only term (75 nA over 3.5 times 2.01 uA, 750 nA over 3.5 times 13.1 uA):
 
 At tt the high-range term is 207 nA, the largest part of the channel's untrimmed sigma of 262 nA
 (low range: 18.3 of 23.7 nA, design note "Untrimmed offset and the trim span"). With the other terms
-added, the spans cover the channel at only 3.1 sigma (low) and 2.65 sigma (high). A larger pair would
-match better but does not fit its time constant at the present current, so a fix would need more
-current at the bottom of the range (a larger pedestal) as well.
+added, the first spans of ±75 nA and ±750 nA covered the channel at only 3.1 sigma (low) and 2.65
+sigma (high), so the DAC's LSB was raised until they reach 3.5 sigma (design note "Trim DAC: 6.1 nA
+and 67 nA LSB"). A larger pair would match better but does not fit its time constant at the present
+current.
 
 ## What this does to the budgets
 
 At 3 sigma the mirror term of the untrimmed offset is about 55 nA in the low range and 620 nA in
 the high range at tt. Added in quadrature with the pedestal and latch terms, that is about 60 nA
-and 650 nA, against the DAC's span of ±75 nA and ±750 nA. The gain-error line of the sign budget is
+and 650 nA, against the DAC's span of ±91 nA and ±1000 nA. The gain-error line of the sign budget is
 13 nA (low) and about 230 nA (high). The sign rows are held without mismatch, so this moves the
 3-sigma margin and not the binding figures.
 

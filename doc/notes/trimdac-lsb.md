@@ -1,74 +1,67 @@
-# Trim DAC: 5 nA and 50 nA LSB
+# Trim DAC: 6.1 nA and 67 nA LSB
 
 The trim DAC (boas_trimdac) steers 15 binary PMOS units of W=1, L=8 to COLP, COLN or a dump at VSS.
 Their gate REF comes from a diode of the same units on a reference sink of five VBN units in
-series. The diode has 4 units in the high range and 40 in the low range, so with a 0.20 uA
-reference a unit carries 50 nA or 5 nA. With the 4-bit magnitude that gives a span of ±75 nA and
-±750 nA, which covers the untrimmed offset of the budget (21.5 nA and 214 nA, one sigma) to 3.5
-sigma. The channel as measured later has 23.7 nA and 262 nA, which these spans cover to only 3.1
-and 2.65 sigma (design note "Untrimmed offset and the trim span"). The first circuit had a 37 nA and 3.7 nA LSB from a 0.186 uA reference on 5 and 50 units,
-and its span of ±56 nA and ±555 nA reached only 2.6 sigma.
+series, which sinks 0.20 uA. The diode has 3 units in the high range and 33 in the low range, so a
+unit carries 66.7 nA or 6.06 nA. With the 4-bit magnitude that gives a span of ±1000 nA and ±91 nA.
 
 ## Sizing
 
-A ratio of 10 between the ranges leaves three ways to reach 5 nA and 50 nA with whole units: a
-0.20 uA reference on 4 and 40 units, 0.15 uA on 3 and 30, or 0.10 uA on 2 and 20. The smaller
-references save power in the low range, where the DAC draws the reference plus 75 nA of units.
-They are also slower after a RANGE change, because the reference current is what moves REF. We
-ran all three through bench/blocks/trimdac_settle.sp and bench/blocks/trimdac_codes.sp on trial
-netlists (`signoff sim`, trimdac_settle at tt and ff, trimdac_codes at tt, no mismatch). The trial sinks came out a few
-percent light (LSB 4.89 nA and 4.73 nA), which does not change the comparison.
+The LSB is set by the untrimmed offset that the channel measured on 20 mismatch samples at tt
+(design note "Untrimmed offset and the trim span"). The final circuit gave a mean of -0.3 nA and a
+sigma of 25.3 nA in the low range, and +35 nA and 258 nA in the high range. The span has to reach the
+mean plus 3.5 sigma, which is 89 nA and 938 nA, so the LSB must be at least 5.93 nA and 62.5 nA. The
+ratio between the ranges is therefore about 11, not 10.
 
-| Reference, diode units | Low-range DAC current at tt | Slower RANGE settling, tt / ff |
-|---|---|---|
-| 0.20 uA, 4 and 40 | 275.5 nA | 1.43 / 1.56 us |
-| 0.15 uA, 3 and 30 | 220.2 nA | 1.73 / 1.79 us |
-| 0.10 uA, 2 and 20 | 165.7 nA | 2.55 / 2.54 us |
+We kept the reference at 0.20 uA and changed only the diode. 3 and 33 units give 66.7 nA and 6.06 nA,
+spans of 3.74 and 3.58 sigma, and the low-range supply current grows only by the 16 nA of larger
+units. A larger reference on 4 and 44 units would have given the same LSBs for 70 nA more in the low
+range, where the power row has little left. We kept the low range's LSB as small as the span allows,
+because half an LSB is part of the 15 nA after trim. A first step to 34 units (5.88 nA) was set from
+an earlier 20-sample run (sigma 23.7 nA) and covered the final circuit's 25.3 nA to only 3.47 sigma.
 
-The sequencer keeps VALID low for 2 us after a RANGE change, so we took 0.20 uA, which keeps
-0.45 us of margin at ff. The stack of five W=2 units gave 0.186 uA, so the sink units are W=2.15.
-That width is in the same model bin as the W=2 diode in boas_bias, and the ratio holds within 1%
-over the corners. The park sink that holds the 36 low-range units in the high range is the same
-stack at W=1.94, 0.9 times the reference.
+The first circuit had a 37 nA and 3.7 nA LSB from a 0.186 uA reference on 5 and 50 units, and a
+span of ±56 nA and ±555 nA. The next one had 4 and 40 units on 0.20 uA, 50 nA and 5 nA, chosen from a
+sigma of 13.8 nA and 135 nA that a half-finished tree gave. On the final circuit those spans reached
+only 3.1 and 2.65 sigma.
 
-Each diode unit is its own instance. The first circuit used m=5 and m=45 copies, which share one
-mismatch draw, so its diodes matched like one unit each. Separate instances bring the LSB's spread
-over 20 mismatch samples at tt from 4.5% to 3.6% (low) and from 4.5% to 3.5% (high), from
-`signoff sim` of trimdac_codes at tt with 20 samples on the netlist of the previous commit and on
-this one. What is left is mostly the IBIAS diode in boas_bias against the reference sink.
+Each diode unit is its own instance. A diode of m=5 and m=45 copies, as the first circuit had,
+shares one mismatch draw, so it matched like one unit. Separate instances brought the LSB's spread
+over 20 samples at tt from 4.5% to 3.6% with 4 and 40 units. With 3 units the high range's spread is
+4.1%, because there are fewer units to average.
+
+The search in the channel benches runs with I_P 3.0 nA (low) or 30 nA (high) below I_N, six codes
+of the bench columns on each side. The code it ends on leaves at most 3.06 nA of the low range's
+6.06 nA, and 37 nA of the high range's 66.7 nA.
 
 ## Results
 
-All figures come from `signoff sim signoff/blocks.toml BENCH --corner C -j 2`, with nominal devices
-for the single figures and 20 fixed-seed mismatch samples for the spreads.
+All figures come from `signoff sim signoff/blocks.toml trimdac_codes trimdac_settle --corner C -j 2`,
+with nominal devices for the single figures and 20 fixed-seed mismatch samples for the spreads.
 
 | Row (bench trimdac_codes) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| LSB, low range | 4.75 to 5.25 nA | 5.010 nA | 4.968 nA | 5.063 nA |
-| LSB, high range | 47.5 to 52.5 nA | 49.79 nA | 49.45 nA | 50.24 nA |
+| LSB, low range | 5.76 to 6.36 nA | 6.070 nA | 6.019 nA | 6.133 nA |
+| LSB, high range | 63.3 to 70.0 nA | 66.33 nA | 65.89 nA | 66.92 nA |
 | Smallest step, low | at least 0.5 LSB | 0.999 | 0.995 | 0.999 |
 | Smallest step, high | at least 0.5 LSB | 0.998 | 0.996 | 0.999 |
-| LSB spread (sigma/mean), low | at most 0.05 | 0.036 | 0.038 | 0.033 |
-| LSB spread (sigma/mean), high | at most 0.05 | 0.035 | 0.037 | 0.032 |
-| Smallest step over 20 samples, low | at least 0.5 LSB | 0.81 | 0.79 | 0.83 |
-| Smallest step over 20 samples, high | at least 0.5 LSB | 0.85 | 0.84 | 0.87 |
-| Supply current, low range | at most 300 nA | 275.5 nA | 274.0 nA | 277.8 nA |
+| LSB spread (sigma/mean), low | at most 0.05 | 0.039 | 0.041 | 0.035 |
+| LSB spread (sigma/mean), high | at most 0.05 | 0.041 | 0.043 | 0.037 |
+| Smallest step over 20 samples, low | at least 0.5 LSB | 0.71 | 0.68 | 0.74 |
+| Smallest step over 20 samples, high | at least 0.5 LSB | 0.79 | 0.77 | 0.81 |
+| Supply current, low range | at most 300 nA | 291.4 nA | 289.8 nA | 293.8 nA |
 
 The LSB is taken from codes +15 and -15, each on its own column with the column held at VREF, and
-every code is read at the end of a 300 ns hold, the low-range reset. The limits keep the span within
-5% of ±75 nA and ±750 nA and the half-LSB step of the search within the after-trim budget. A spread
-of 5% would cost the span about 0.05 sigma of untrimmed offset.
+every code is read at the end of a 300 ns hold, the low-range reset. The LSB rows hold it within 5%
+of 6.06 nA and 66.7 nA. A spread of 5% would cost the span about 0.05 sigma of untrimmed offset.
 
-The LSB is flat over temperature, as IBIAS is. At tt (`signoff sim signoff/blocks.toml trimdac_codes
---corner tt --samples 0 --at temp=0,70`) the low-range LSB is 5.012 nA at 0 C, 5.010 nA at 27 C and
-5.025 nA at 70 C, and the high-range LSB 49.82, 49.79 and 49.91 nA. Supply moves it more, through
-the units' output conductance: 4.971 nA at 1.62 V and 5.049 nA at 1.98 V (`--at vdd=1.62,1.98`),
-which is 0.6 nA at full code in the low range, inside the budget's 2 nA supply line.
+The LSB is flat over temperature, as IBIAS is. With the earlier 4 and 40 units at tt
+(`signoff sim signoff/blocks.toml trimdac_codes --corner tt --samples 0 --at temp=0,70`) the
+low-range LSB was 5.012 nA at 0 C, 5.010 nA at 27 C and 5.025 nA at 70 C, and it moved by 1.6%
+between 1.62 V and 1.98 V through the units' output conductance (`--at vdd=1.62,1.98`). That run was
+not repeated with 3 and 33 units, whose units are the same devices.
 
 ## Power
 
-In the low range the DAC draws 275.5 nA at tt, against 241.7 nA for the first circuit's DAC in the
-same bench (`signoff sim` of trimdac_codes at tt, samples 0, on the netlist of the previous commit),
-so it adds 34 nA or 0.06 uW. `signoff sim signoff/boas.toml power_low --corner tt --samples 0 -j 2`
-gave 19.65 uW against 20 uW, on a tree in which the clamp and bias were being changed at the same
-time.
+In the low range the DAC draws 291.4 nA at tt, against 241.7 nA for the first circuit's DAC in the
+same bench, so it adds 50 nA or 0.09 uW.

@@ -1,8 +1,8 @@
 # Trim DAC: settling after a RANGE change
 
 The trim DAC (boas_trimdac) has 15 PMOS units of W=1, L=8 in binary groups. A diode made of the same
-units sets their gate (REF): 4 units on a 0.20 uA sink in the high range, 40 in the low range, which
-gives an LSB of 50 nA and 5 nA (design note "Trim DAC: 5 nA and 50 nA LSB"). Every unit always
+units sets their gate (REF): 3 units on a 0.20 uA sink in the high range, 33 in the low range, which
+gives an LSB of 66.7 nA and 6.06 nA (design note "Trim DAC: 6.1 nA and 67 nA LSB"). Every unit always
 conducts and its group is steered to COLP, COLN or a dump at VSS, so a code change settles within a
 few nanoseconds. A RANGE change is slower, because REF has to move by a tenfold change of unit
 current with only the 0.20 uA reference current to move it.
@@ -24,8 +24,8 @@ Two smaller faults showed up on the way:
 
 ## What we did
 
-In the high range the 36 low-range units stay diode-connected on their own node, biased by a second
-sink of 0.9 times the reference (their share in the low range). Returning to the low range
+In the high range the 30 low-range units stay diode-connected on their own node, biased by a second
+sink of 30/33 of the reference (their share in the low range). Returning to the low range
 reconnects them at about the right voltage. This costs 0.18 uA in the high range only.
 
 Time for the DAC at code +15 to come within a quarter LSB of the settled current of its new range,
@@ -34,10 +34,10 @@ and for I_P - I_N to do the same after the code changes from +15 to -15, from
 
 | Change | Limit | ss | tt | ff |
 |---|---|---|---|---|
-| Low to high range | 2 us | 1.28 us | 1.32 us | 1.40 us |
-| High to low range | 2 us | 1.33 us | 1.43 us | 1.56 us |
+| Low to high range | 2 us | 1.36 us | 1.40 us | 1.48 us |
+| High to low range | 2 us | 1.24 us | 1.32 us | 1.44 us |
 | Code +15 to -15, low range | 300 ns | 2.1 ns | 4.9 ns | 2.9 ns |
-| Code +15 to -15, high range | 30 ns | 2.9 ns | 1.3 ns | 1.0 ns |
+| Code +15 to -15, high range | 30 ns | 2.5 ns | 1.1 ns | 0.9 ns |
 
 A RANGE change takes longer than two high-range conversions, so the sequencer keeps VALID low for
 2 us after it. A code change settles well within either reset.
