@@ -30,8 +30,8 @@ schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from `make test` in a clean clone of commit a077e77 on 2026-12-20 (the
-whole CI, 25 minutes on 8 cores), except where a record names its own run. Every channel bench
+The figures below come from `make test` in a clean clone of commit dcd37c3 on 2026-12-20 (the
+whole CI, 19 min 35 s on 8 cores), except where a record names its own run. Every channel bench
 simulates the extracted netlists of the three drawn blocks (mirror, integrator, latch) and the
 schematics of the clamps, the trim DAC, the catches and the bias, with estimated wire loads between
 blocks. signoff reports such a mix as "on the schematic". Offset rows are judged on six fixed-seed
@@ -41,18 +41,18 @@ channel rows use nominal devices at the corner's own supply and temperature (tt 
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| offset_low, residual after trim (mismatch) | 15 nA | -9.5 to +7.0 nA | -9.9 to +7.6 nA | -8.6 to +6.5 nA | met |
-| offset_high, residual after trim (mismatch) | 150 nA | -71 to +115 nA | -70 to +111 nA | -76 to +100 nA | met |
-| offset_low_stretch (stretch) | 8 nA | | | | missed, worst -9.9 nA at ss |
-| sign_low, wrong decisions | 0 | 0 of 40 sign cases (83 valid decisions) | 0 of 40 (83) | 0 of 40 (83) | met |
-| sign_high, wrong decisions | 0 | 0 of 40 sign cases (85 valid decisions) | 0 of 40 (85) | 0 of 40 (85) | met |
+| offset_low, residual after trim (mismatch) | 15 nA | -9.3 to +10.7 nA | -8.1 to +7.9 nA | -9.6 to +8.3 nA | met |
+| offset_high, residual after trim (mismatch) | 150 nA | -70 to +50 nA | -30 to +80 nA | -45 to +65 nA | met |
+| offset_low_stretch (stretch) | 8 nA | | | | missed, worst +10.7 nA at tt, 70 C, 1.98 V |
+| sign_low, wrong decisions | 0 | 0 of 40 sign cases (81 valid decisions) | 0 of 40 (81) | 0 of 40 (81) | met |
+| sign_high, wrong decisions | 0 | 0 of 40 sign cases (81 valid decisions) | 0 of 40 (81) | 0 of 40 (81) | met |
 | function, wrong decisions | 0 | 0 of 18 sign cases (64 valid decisions) | | | met |
-| column_low, column voltage change | 15 mV | 5.8 mV | 5.7 mV | 6.6 mV | met |
-| column_high, column voltage change | 15 mV | 23.3 mV | 23.9 mV | 27.8 mV | unmet, pending after three recorded attempts |
+| column_low, column voltage change | 15 mV | 5.7 mV | 5.6 mV | 6.5 mV | met |
+| column_high, column voltage change | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | unmet, pending after three recorded attempts |
 | loop_low, phase margin | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | met |
 | loop_high, phase margin | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | met |
-| power_low | 20 uW | 19.2 uW | | | met |
-| power_high | 110 uW | 97.4 uW | | | met |
+| power_low | 20 uW | 19.3 uW | | | met |
+| power_high | 110 uW | 97.3 uW | | | met |
 | noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | met |
 | model_threshold, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
@@ -61,8 +61,8 @@ conversion before each case, and the errors count both, so the worst count would
 36). Valid decisions are all conversions with VALID high, judged or not.
 
 X - Y at the strobe for equal inputs after a full-scale conversion of either sign, printed by the
-column benches (xy_equal_mv): 0.35, 0.53 and 0.08 mV in the low range and 6.3, 4.8 and 8.8 mV in the high range at tt, ss
-and ff. In the high range that is 110 to 210 nA referred to the input, most of it column charge still
+column benches (xy_equal_mv): 0.36, 0.54 and 0.10 mV in the low range and 6.4, 4.8 and 8.9 mV in the
+high range at tt, ss and ff. In the high range that is 110 to 210 nA referred to the input, most of it column charge still
 moving when integration starts, the same cause as column_high.
 
 Block benches (signoff/blocks.toml, the project's own limits, schematics) all pass at tt, ss and ff,
@@ -72,23 +72,23 @@ errors in both decks and an LVS match:
 | Configuration | Row on the extracted block | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|
 | boas_mirror | gate time constant, high range, at most 6 ns | 5.21 ns | 4.98 ns | 5.66 ns | SIGNOFF PASS |
-| boas_integrator | X - Y 1 ns after RST, at most 0.1 mV | 0.045 mV | 0.031 mV | 0.063 mV | SIGNOFF PASS |
-| boas_latch | decision time at 1 mV, at most 5 ns | 2.80 ns | 5.10 ns | 2.05 ns | SIGNOFF OPEN, pending |
+| boas_integrator | X - Y 1 ns after RST, at most 0.1 mV | 0.045 mV | 0.030 mV | 0.063 mV | SIGNOFF PASS |
+| boas_latch | decision time at 1 mV, at most 5 ns | 2.55 ns | 4.47 ns | 1.88 ns | SIGNOFF PASS |
 
 Everything unmet or not built is listed in signoff/pending, which `make test` prints. In that run
-boas and boas_latch ended SIGNOFF OPEN and the other three configurations SIGNOFF PASS. Of its 25
-minutes, the 144 offset runs took most: a low-range run takes a median of 43 s of CPU and a
-high-range run 87 s, because each high-range transient waits the 2 us settling mask after the
-release. The same check on commit 876750a, whose circuits and benches are the same, gave the same
-figures in 30 min 49 s (233 CPU-minutes, offset runs 61 s and 110 s), so the whole CI sits at about
-the 30-minute aim and can run over it. The channel benches start X, Y, VRST and both columns at their operating levels (design
+boas ended SIGNOFF OPEN and the other four configurations SIGNOFF PASS. Of its 19 min 35 s, the 144
+offset runs took most: a low-range run took a median of 36 s and a high-range run 65 s, each on one
+core with all eight busy. The trim, threshold and sign transients stop as soon as the stimulus
+reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns time step was too
+coarse for the high-range sign bench"). Before that change the same check took 25 to 31 minutes,
+with offset runs of 43 to 61 s and 87 to 110 s. The channel benches start X, Y, VRST and both columns at their operating levels (design
 note "Operating points the channel does not power up into").
 
 ## Records
 
 Sweeps too long for CI are make targets on bench/records.toml, whose rows carry the project's own
 limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-20 on the
-circuits and benches of commit @RECORDS@, and keeps its whole output in build/records/.
+circuits and benches of commit dcd37c3, and keeps its whole output in build/records/.
 
 | Target | What it runs | Result |
 |---|---|---|
