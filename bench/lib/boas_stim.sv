@@ -7,7 +7,7 @@ module boas_stim #(
     parameter int RESET_CYCLES      = 20,
     parameter int RANGE_EDGE_CYCLES = 37,
     // A trim search runs with I_P this many codes below mid-scale and I_N as many above, so the code
-    // it ends on leaves the offset within 3.0 nA of 6.1 nA (low) and 37 nA of 67 nA (high).
+    // it ends on leaves the offset within 3.1 nA of 6.1 nA (low) and 37 nA of 67 nA (high).
     parameter int TRIM_SPLIT        = 6
 ) (
     input  logic        clk,

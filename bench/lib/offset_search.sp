@@ -5,17 +5,11 @@
 .control
 alter vm0 dc=1.8
 save res_done res_thr res_nconv loada v.xrig.vmp#branch v.xrig.vmn#branch
-* The run stops two periods and a tenth after the search is done, past the measuring period, and
-* t_search bounds a search that never ends.
-stop when v(res_done) > 0.5
-tran $t_step $t_search
-let t_measured = time[length(time) - 1] + 2.1*$t_period
-if v(res_done)[length(time) - 1] gt 0.5
-  delete all
-  stop when time > $&t_measured
-  resume
-end
-delete all
+* two periods and a tenth past the end of the search, beyond the measuring period
+let t_after = 2.1*$t_period
+set t_after = "$&t_after"
+set t_end = $t_search
+.include bench/lib/run_until_done.sp
 let load_v = v(loada)
 let column_difference = i(v.xrig.vmp) - i(v.xrig.vmn)
 let search_done = v(res_done)[length(time) - 1]

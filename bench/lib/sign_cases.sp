@@ -3,9 +3,10 @@
 .control
 alter vm1 dc=1.8
 save res_done res_err res_nconv res_cases
-stop when v(res_done) > 0.5
-tran $t_step $t_sign
-.include bench/lib/settle_after_stop.sp
+* 10 ns past the last case, once the result words have settled
+set t_end = $t_sign
+set t_after = 10n
+.include bench/lib/run_until_done.sp
 let sign_done = v(res_done)[length(time) - 1]
 let wrong = v(res_err)[length(time) - 1]
 let decisions = v(res_nconv)[length(time) - 1]

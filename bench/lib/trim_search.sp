@@ -16,11 +16,10 @@ alter vm1 dc=0
 alter vm0 dc=0
 alter vrsel dc=$rsel_v
 save res_done res_trim res_nconv
-* The run stops 10 ns after the search is done, once the result words have settled, and t_trim
-* bounds a search that never ends.
-stop when v(res_done) > 0.5
-tran $t_step $t_trim
-.include bench/lib/settle_after_stop.sp
+* 10 ns past the end of the search, once the result words have settled
+set t_end = $t_trim
+set t_after = 10n
+.include bench/lib/run_until_done.sp
 let trim_done = v(res_done)[length(time) - 1]
 let trim_code = v(res_trim)[length(time) - 1]
 let found = floor(trim_code + 0.5)
