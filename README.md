@@ -81,7 +81,8 @@ offset runs took most: a low-range run took a median of 36 s and a high-range ru
 core with all eight busy. The trim, threshold and sign transients stop as soon as the stimulus
 reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns time step was too
 coarse for the high-range sign bench"). Before that change the same check took 25 to 31 minutes,
-with offset runs of 43 to 61 s and 87 to 110 s. The channel benches start X, Y, VRST and both columns at their operating levels (design
+with offset runs of 43 to 61 s and 87 to 110 s. A second clean clone, of f411208 with nothing beside
+it, gave the same figures in 21 min 16 s. The channel benches start X, Y, VRST and both columns at their operating levels (design
 note "Operating points the channel does not power up into").
 
 ## Records
