@@ -5,7 +5,8 @@ ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 COSIM := $(ROOT)/build/cosim
 
 .PHONY: run cosim layout test test-logic test-own signoff-run clean records untrimmed_record sign_mismatch_record \
-	first_valid_after_range overload_record crossed_corners
+	first_valid_after_range overload_record crossed_corners model_dies threshold_codes \
+	column_curve plots
 
 # the channel at typical, with its decisions
 run: cosim
@@ -16,10 +17,14 @@ run: cosim
 test: cosim layout test-logic test-own signoff-run
 
 # d_cosim libraries
-# vlnggen names the library after its first .v source, so the wrapper is passed through a link of that
+# vlnggen names the library after its first .v source, so the top is passed through a link of that
 # name. Its link exports every Verilator symbol, and two such libraries in one ngspice process bind to one
 # another's model code, so the objects are linked again with nothing but Cosim_setup exported.
-cosim: $(COSIM)/boas_seq.so $(COSIM)/boas_stim.so
+STIM_PARTS   := $(addprefix bench/lib/stim_,pkg.sv watchdog.sv trim_search.sv threshold_search.sv sign_cases.sv \
+	function_cases.sv column_cases.sv power_cases.sv range.sv runner.sv)
+STIM_BENCHES := offset sign function column power
+
+cosim: $(COSIM)/boas_seq.so $(STIM_BENCHES:%=$(COSIM)/stim_%.so)
 
 define vlnggen
 	rm -rf $(COSIM)/$(1).d
@@ -37,11 +42,11 @@ endef
 $(COSIM)/boas_seq.so: rtl/boas_seq.sv bench/lib/boas_seq_vec.sv
 	$(call vlnggen,boas_seq,bench/lib/boas_seq_vec.sv,$(ROOT)/rtl/boas_seq.sv)
 
-# the stimulus' three output vectors must reach d_cosim in declaration order
-$(COSIM)/boas_stim.so: bench/lib/boas_stim.sv bench/lib/boas_stim_vec.sv
-	$(call vlnggen,boas_stim,bench/lib/boas_stim_vec.sv,$(ROOT)/bench/lib/boas_stim.sv)
-	test "$$(grep -o 'outputs_[abc]' $(COSIM)/boas_stim.d/boas_stim_obj_dir/outputs.h | tr -d '\n')" \
-		= outputs_aoutputs_boutputs_c || { rm -f $@; echo "boas_stim: output vectors out of order"; exit 1; }
+# stimulus, one library a bench; its three output vectors must reach d_cosim in declaration order
+$(COSIM)/stim_%.so: bench/lib/stim_%.sv $(STIM_PARTS)
+	$(call vlnggen,stim_$*,bench/lib/stim_$*.sv,$(addprefix $(ROOT)/,$(STIM_PARTS)))
+	test "$$(grep -o 'outputs_[abc]' $(COSIM)/stim_$*.d/stim_$*_obj_dir/outputs.h | tr -d '\n')" \
+		= outputs_aoutputs_boutputs_c || { rm -f $@; echo "stim_$*: output vectors out of order"; exit 1; }
 
 # logic tests: sequencer and stimulus in Icarus, then the cosimulation in ngspice
 test-logic: cosim
@@ -50,6 +55,9 @@ test-logic: cosim
 # measurement fragments of the benches
 test-own:
 	python3 tests/run_tests.py tests/bench
+	python3 -m unittest discover -s tests/model
+	python3 -m unittest discover -s tests/flow
+	bash bench/logic/icarus_test.sh
 
 # drawn blocks, each by its Magic script from the project root
 PDK_ROOT ?= /opt/pdk
@@ -80,7 +88,8 @@ RECORDS := bench/records.toml
 RECORD   = mkdir -p build/records && set -o pipefail && signoff sim $(RECORDS)
 CROSSED := ss_cold_lowrc,ff_hot_lowvdd_highrc,tt_lowrc,tt_highrc
 
-records: untrimmed_record sign_mismatch_record first_valid_after_range overload_record crossed_corners
+records: untrimmed_record sign_mismatch_record first_valid_after_range overload_record crossed_corners model_dies \
+	threshold_codes column_curve
 
 untrimmed_record: cosim
 	$(RECORD) untrimmed_low untrimmed_high --corner tt --samples 20 --out build/records/$@ | tee build/records/$@.txt
@@ -93,6 +102,23 @@ first_valid_after_range: cosim
 
 overload_record: cosim
 	$(RECORD) function --corner tt,ss,ff --samples 0 --out build/records/$@ | tee build/records/$@.txt
+
+# the channel model on 200 dies, with the front end and DAC of 20 mismatch samples at five conditions
+model_dies:
+	$(RECORD) model_blocks --corner tt --samples 20 --out build/records/$@ | tee build/records/$@_blocks.txt
+	python3 model/dies.py build/records/$@ build/records/$@/dies | tee build/records/$@.txt
+
+# the datasheet's curves of threshold against trim code and of column voltage against current
+threshold_codes: cosim
+	$(RECORD) threshold_code_low threshold_code_high --corner tt --samples 0 --out build/records/$@ \
+		| tee build/records/$@.txt
+
+column_curve:
+	$(RECORD) column_curve --corner tt,ss,ff --samples 0 --out build/records/$@ | tee build/records/$@.txt
+
+# the datasheet's plots, from the records above, the drawn layouts and the last whole signoff run
+plots: layout
+	python3 doc/plots/make_plots.py build doc/plots
 
 # the shortest bench of each block, and the clamp loops, once at each crossed corner
 CROSSED_BENCHES := clamp_tail loop_low loop_high mirror_tau trimdac_settle integrator_reset_high catch_levels \

@@ -5,10 +5,10 @@ BOAS high-range column voltage over integration windows from 0.2 uA to 10 uA, an
 .include bench/lib/stim.sp
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
+.model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/stim_column.so" delay=0.1n irreversible=2)
 .control
 set t_col = 3.8u
 set t_from = 2.4u
-alter vm2 dc=1.8
 alter vrsel dc=1.8
 save res_done loada xrig.colp xrig.coln xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
 + xrig.ctrlp xrig.ctrln vdd

@@ -5,10 +5,10 @@ BOAS low-range column voltage over integration windows from 20 nA to 1 uA, and X
 .include bench/lib/stim.sp
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
+.model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/stim_column.so" delay=0.1n irreversible=2)
 .control
 set t_col = 16u
 set t_from = 3.1u
-alter vm2 dc=1.8
 alter vrsel dc=0
 save res_done loada xrig.colp xrig.coln xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
 + xrig.ctrlp xrig.ctrln vdd

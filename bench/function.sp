@@ -5,19 +5,18 @@ BOAS whole channel at typical: both ranges, a range change, trim searches and ou
 .include bench/lib/stim.sp
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
+.model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/stim_function.so" delay=0.1n irreversible=2)
 .control
 set t_step = 5n
 set t_func = 45u
-alter vm1 dc=1.8
-alter vm0 dc=1.8
-save res_done res_err res_nconv res_cases res_trim xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
+save res_done res_errors res_decisions res_sign_cases res_trim xrig.xchan.latch xrig.xchan.xcore.x xrig.xchan.xcore.y
 * run a little past the measuring time, whose last point can fall short of it
 let t_run = $t_func + 20n
 tran $t_step $&t_run
 meas tran func_done find v(res_done) at=$t_func
-meas tran wrong find v(res_err) at=$t_func
-meas tran decisions find v(res_nconv) at=$t_func
-meas tran cases find v(res_cases) at=$t_func
+meas tran wrong find v(res_errors) at=$t_func
+meas tran decisions find v(res_decisions) at=$t_func
+meas tran cases find v(res_sign_cases) at=$t_func
 meas tran trim_low find v(res_trim) at=$t_func
 
 * X - Y at the last strobe, equal mid-scale inputs on the trimmed die, as a figure that shows each

@@ -5,10 +5,9 @@ BOAS high-range power without the column currents, ten conversions at mid-scale,
 .include bench/lib/stim.sp
 .include bench/lib/rig.sp
 .include bench/lib/sources.sp
+.model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/stim_power.so" delay=0.1n irreversible=2)
 .control
 set t_from = 2.4u
-alter vm2 dc=1.8
-alter vm0 dc=1.8
 alter vrsel dc=1.8
 save res_done loada vdd vdd#branch
 tran 2n 3.6u

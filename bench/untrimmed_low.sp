@@ -11,8 +11,8 @@ set t_search = 20u
 set t_period = 1u
 set lsb_na = 0.5
 alter vrsel dc=0
-* code zero: sign bit set, magnitude zero
-alter vp4 dc=1.8
+let found = 0
+.include bench/lib/trim_preset.sp
 set trim_done = 1
 set trim_code = 0
 .endc

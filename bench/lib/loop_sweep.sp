@@ -1,4 +1,5 @@
 * Loop gain of each clamp at each current of ctrl_list (1 V per uA). Needs: range_v, ctrl_list.
+* With loop_curves set, each curve is also written to loop_clampSIDE_uaCURRENT.txt.
 .control
 alter vrange dc=$range_v
 set pm_worst = 999
@@ -21,6 +22,15 @@ foreach ctrl $ctrl_list
       let loop_t = -v(coln)/v(sensen)
     end
 .include bench/lib/loop_margin.sp
+    * the curve for the datasheet, in the run folder, when the deck sets loop_curves
+    * A variable's name runs to the next $ or blank, so the separators are variables too.
+    if $?loop_curves
+      let loop_db = db(loop_t)
+      let loop_phase_deg = 180/pi*cph(loop_t)
+      set curve_sep = _ua
+      set curve_end = .txt
+      wrdata loop_clamp$side$curve_sep$ctrl$curve_end loop_db loop_phase_deg
+    end
     if pm_valid gt 0.5
       echo "clamp $side (1 P, 2 N) at $ctrl uA: phase margin $&pm_deg deg, unity gain at $&ugf_hz Hz"
       if pm_deg lt $pm_worst

@@ -1,7 +1,7 @@
 * Test rig: the BOAS channel between two array columns, with its clock, references and stimulus
-* The deck owns the supplies (VDD, VCOL) and the mode and preset levels of the stimulus.
-.subckt boas_rig VDD VCOL MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
+* The deck owns the supplies (VDD, VCOL) and the step selection, range and preset levels of the stimulus.
+.subckt boas_rig VDD VCOL TRIM_SEARCH THRESHOLD_SEARCH SIGN_CASES RSEL PRE4 PRE3 PRE2 PRE1 PRE0
++ LOADA RES_DONE RES_ERRORS RES_THRESHOLD RES_TRIM RES_DECISIONS RES_SIGN_CASES
 
 * chip reference, 0.8 V through the reference's 500 Ohm output
 VREFS VREFS 0 0.8
@@ -28,8 +28,8 @@ XCHAN VDD 0 COLP COLN VREF IBIAS CLK RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 T
 + DOUT VALID LOAD boas_channel
 
 XSTIM CLK LOAD DOUT VALID RST_N RANGE TLO4 TLO3 TLO2 TLO1 TLO0 THI4 THI3 THI2 THI1 THI0
-+ MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
-+ boas_stim
++ TRIM_SEARCH THRESHOLD_SEARCH SIGN_CASES RSEL PRE4 PRE3 PRE2 PRE1 PRE0 CTRLP CTRLN
++ RES_DONE RES_ERRORS RES_THRESHOLD RES_TRIM RES_DECISIONS RES_SIGN_CASES boas_stim
 
 * load as an analog level for window measurements
 ALOAD [LOAD] [LOADA] DACLOAD

@@ -1,9 +1,9 @@
-* Deck-level sources of every channel bench: supplies, stimulus mode and preset, temperature probe
+* Deck-level sources of every channel bench: supplies, stimulus step selection, range and preset, temperature probe
 VDD VDD 0 {vdd}
 VCOL VCOL 0 {vdd}
-VM2 MODE2 0 0
-VM1 MODE1 0 0
-VM0 MODE0 0 0
+VTRIM_SEARCH TRIM_SEARCH 0 0
+VTHRESHOLD_SEARCH THRESHOLD_SEARCH 0 0
+VSIGN_CASES SIGN_CASES 0 0
 VRSEL RSEL 0 0
 VP4 PRE4 0 0
 VP3 PRE3 0 0
@@ -11,5 +11,5 @@ VP2 PRE2 0 0
 VP1 PRE1 0 0
 VP0 PRE0 0 0
 BTEMP TSENSE 0 V=temper
-XRIG VDD VCOL MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ LOADA RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES boas_rig
+XRIG VDD VCOL TRIM_SEARCH THRESHOLD_SEARCH SIGN_CASES RSEL PRE4 PRE3 PRE2 PRE1 PRE0
++ LOADA RES_DONE RES_ERRORS RES_THRESHOLD RES_TRIM RES_DECISIONS RES_SIGN_CASES boas_rig

@@ -1,20 +1,20 @@
-* Bench stimulus: search logic cosimulated through Verilator, column targets and results as voltages
+* Bench stimulus: a bench's steps cosimulated through Verilator, column targets and results as voltages
+* The deck, or the fragment that runs the steps, names the bench's library in the model STIM_LOGIC.
 .subckt boas_stim CLK LOAD DOUT VALID RST_N RANGE TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0
-+ TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0
-+ CTRLP CTRLN RES_DONE RES_ERR RES_THR RES_TRIM RES_NCONV RES_CASES
++ TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0 TRIM_SEARCH THRESHOLD_SEARCH SIGN_CASES RSEL PRE4 PRE3 PRE2 PRE1 PRE0
++ CTRLP CTRLN RES_DONE RES_ERRORS RES_THRESHOLD RES_TRIM RES_DECISIONS RES_SIGN_CASES
 
-* mode and preset levels, 0 or 1.8 V
-ASET [MODE2 MODE1 MODE0 RSEL PRE4 PRE3 PRE2 PRE1 PRE0] [M2 M1 M0 RS P4 P3 P2 P1 P0] STIM_LEVEL
+* step selection, range and preset levels, 0 or 1.8 V
+ASET [TRIM_SEARCH THRESHOLD_SEARCH SIGN_CASES RSEL PRE4 PRE3 PRE2 PRE1 PRE0] [TS HS SC RS P4 P3 P2 P1 P0] STIM_LEVEL
 .model STIM_LEVEL adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 
-* search logic
-ASTIM [CLK LOAD DOUT VALID M2 M1 M0 RS P4 P3 P2 P1 P0]
+* steps
+ASTIM [CLK LOAD DOUT VALID TS HS SC RS P4 P3 P2 P1 P0]
 + [CP15 CP14 CP13 CP12 CP11 CP10 CP9 CP8 CP7 CP6 CP5 CP4 CP3 CP2 CP1 CP0
 + CN15 CN14 CN13 CN12 CN11 CN10 CN9 CN8 CN7 CN6 CN5 CN4 CN3 CN2 CN1 CN0
 + RST_N RANGE TRIM_LO4 TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_HI4 TRIM_HI3 TRIM_HI2 TRIM_HI1 TRIM_HI0
 + SCALE DONE E9 E8 E7 E6 E5 E4 E3 E2 E1 E0 K7 K6 K5 K4 K3 K2 K1 K0
 + T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 R4 R3 R2 R1 R0 N9 N8 N7 N6 N5 N4 N3 N2 N1 N0] STIM_LOGIC
-.model STIM_LOGIC d_cosim(simulation="$ROOT/build/cosim/boas_stim.so" delay=0.1n irreversible=2)
 
 * words as sums of weighted bits on real nodes
 * A real node adds up its drivers, so each word costs one analog output instead of one a bit. Sixteen
@@ -119,11 +119,11 @@ AWORDK7 K7 NULL WORDK STIM_BIT7
 AVP WORDP CODEP STIM_VOLT
 AVN WORDN CODEN STIM_VOLT
 AVD WORDD RES_DONE STIM_VOLT
-AVE WORDE RES_ERR STIM_VOLT
-AVT WORDT RES_THR STIM_VOLT
+AVE WORDE RES_ERRORS STIM_VOLT
+AVT WORDT RES_THRESHOLD STIM_VOLT
 AVR WORDR RES_TRIM STIM_VOLT
-AVC WORDC RES_NCONV STIM_VOLT
-AVK WORDK RES_CASES STIM_VOLT
+AVC WORDC RES_DECISIONS STIM_VOLT
+AVK WORDK RES_SIGN_CASES STIM_VOLT
 .model STIM_VOLT real_to_v(gain=1 transition_time=0.2n)
 ASCALE [SCALE] [VSCALE] STIM_SCALE
 .model STIM_SCALE dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=0.2n t_fall=0.2n)

@@ -11,11 +11,9 @@ set row_vdd = $&row_vdd
 option temp=27
 alter vdd dc=1.8
 alter vcol dc=1.8
-alter vm2 dc=0
-alter vm1 dc=0
-alter vm0 dc=0
 alter vrsel dc=$rsel_v
-save res_done res_trim res_nconv
+alter vtrim_search dc=1.8
+save res_done res_trim res_decisions
 * 10 ns past the end of the search, once the result words have settled
 set t_end = $t_trim
 set t_after = 10n
@@ -29,6 +27,7 @@ set trim_code = $&found
 .include bench/lib/trim_preset.sp
 
 * row conditions
+alter vtrim_search dc=0
 option temp=$row_temp
 alter vdd dc=$row_vdd
 alter vcol dc=$row_vdd

@@ -53,8 +53,13 @@ report $? "boas_seq_synthesis"
 verilator --lint-only -Wall "$ROOT/rtl/boas_seq.sv" > lint.log 2>&1
 report $? "boas_seq_lint"
 
-# stimulus, one run a scenario
-if iverilog -g2012 -o stim.vvp "$ROOT/rtl/boas_seq.sv" "$ROOT/bench/lib/boas_seq_vec.sv" "$ROOT/bench/lib/boas_stim.sv" \
+# stimulus, one run a scenario, with the parts in the order that make cosim reads them
+stim_sources=()
+for part in pkg watchdog trim_search threshold_search sign_cases function_cases column_cases power_cases range runner \
+        offset sign function column power; do
+    stim_sources+=("$ROOT/bench/lib/stim_$part.sv")
+done
+if iverilog -g2012 -o stim.vvp "$ROOT/rtl/boas_seq.sv" "$ROOT/bench/lib/boas_seq_vec.sv" "${stim_sources[@]}" \
         "$ROOT/tests/logic/tb_stim.sv" > stim.build.log 2>&1; then
     for scenario in $(grep -o 'scenario == "[a-z0-9_]*"' "$ROOT/tests/logic/tb_stim.sv" | cut -d'"' -f2); do
         bench "tb_stim_$scenario" vvp -n stim.vvp +scenario=$scenario
@@ -64,7 +69,7 @@ else
     report 1 "tb_stim"
 fi
 
-# cosimulation: channel on an ideal comparator, stimulus in trim and offset modes
+# cosimulation: channel on an ideal comparator, the offset bench's trim search and then its threshold search
 python3 "$ROOT/tests/logic/flatten_deck.py" "$ROOT/tests/logic/cosim_fake.sp" cosim_fake.sp
 bench "cosim_fake_ngspice" ngspice -b cosim_fake.sp
 grep -E '^(trim_code|threshold|trim_time|offset_time) ' cosim_fake_ngspice.log

@@ -1,8 +1,10 @@
-// Testbench of boas_stim around boas_seq and a behavioural comparator with known offset and trim step
+// Testbench of the bench stimuli around boas_seq and a behavioural comparator with known offset and trim step
 // One scenario a run, chosen with +scenario=NAME.
 `timescale 1ns / 1ps
 
 module tb_stim;
+    import stim_pkg::*;
+
     logic        clk = 1'b0;
     always #5 clk = ~clk;
 
@@ -10,13 +12,12 @@ module tb_stim;
     wire         rst_n, range_pin, scale_high, res_done;
     wire  [4:0]  trim_lo, trim_hi, res_trim;
     wire  [15:0] code_p, code_n;
-    wire  [9:0]  res_err, res_nconv;
-    wire  [7:0]  res_cases;
-    wire  [9:0]  res_thr;
+    wire  [9:0]  res_errors, res_threshold, res_decisions;
+    wire  [7:0]  res_sign_cases;
     wire         rst, latch, range_q, dout, valid, load;
     wire  [4:0]  trim_q;
     logic        cmp = 1'b0;
-    logic [2:0]  mode = 3'd0;
+    logic        trim_search = 1'b0, threshold_search = 1'b0, sign_cases = 1'b0;
     logic        rsel = 1'b0;
     logic [4:0]  preset = 5'd0;
 
@@ -31,11 +32,31 @@ module tb_stim;
     wire         dout_seen  = dout_unknown ? 1'bx : invert_dout ? ~dout : dout;
     wire         valid_seen = valid && !valid_low && !drop_valid && !(valid_low_after_range && range_moved);
 
-    boas_stim stim (
-        .clk, .load(load_seen), .dout(dout_seen), .valid(valid_seen), .mode, .rsel, .preset,
-        .rst_n, .range_pin, .trim_lo, .trim_hi, .code_p, .code_n, .scale_high,
-        .res_done, .res_err, .res_thr, .res_trim, .res_nconv, .res_cases
-    );
+    // every bench's stimulus, as d_cosim runs it; the scenario picks the one that sees and drives the channel
+    typedef enum int {OFFSET, SIGN, FUNCTION, COLUMN, POWER, UNKNOWN_STEP} bench_t;
+    bench_t      bench = OFFSET;
+    wire  [12:0] inputs = {clk, load_seen, dout_seen, valid_seen, trim_search, threshold_search, sign_cases, rsel, preset};
+    wire  [31:0] outputs_a [6];
+    wire  [31:0] outputs_b [6];
+    wire  [24:0] outputs_c [6];
+
+    stim_offset offset_stim (.inputs(bench == OFFSET ? inputs : '0), .outputs_a(outputs_a[OFFSET]),
+        .outputs_b(outputs_b[OFFSET]), .outputs_c(outputs_c[OFFSET]));
+    stim_sign sign_stim (.inputs(bench == SIGN ? inputs : '0), .outputs_a(outputs_a[SIGN]),
+        .outputs_b(outputs_b[SIGN]), .outputs_c(outputs_c[SIGN]));
+    stim_function function_stim (.inputs(bench == FUNCTION ? inputs : '0), .outputs_a(outputs_a[FUNCTION]),
+        .outputs_b(outputs_b[FUNCTION]), .outputs_c(outputs_c[FUNCTION]));
+    stim_column column_stim (.inputs(bench == COLUMN ? inputs : '0), .outputs_a(outputs_a[COLUMN]),
+        .outputs_b(outputs_b[COLUMN]), .outputs_c(outputs_c[COLUMN]));
+    stim_power power_stim (.inputs(bench == POWER ? inputs : '0), .outputs_a(outputs_a[POWER]),
+        .outputs_b(outputs_b[POWER]), .outputs_c(outputs_c[POWER]));
+    // a step code that no part knows
+    stim_runner #(.STEPS(4'd15)) unknown_stim (.inputs(bench == UNKNOWN_STEP ? inputs : '0),
+        .outputs_a(outputs_a[UNKNOWN_STEP]), .outputs_b(outputs_b[UNKNOWN_STEP]), .outputs_c(outputs_c[UNKNOWN_STEP]));
+
+    assign {code_p, code_n} = outputs_a[bench];
+    assign {rst_n, range_pin, trim_lo, trim_hi, scale_high, res_done, res_errors, res_sign_cases} = outputs_b[bench];
+    assign {res_threshold, res_trim, res_decisions} = outputs_c[bench];
 
     // the d_cosim wrapper, as ngspice runs it
     boas_seq_vec seq (
@@ -101,8 +122,8 @@ module tb_stim;
         end
     endtask
 
-    function automatic int signed_thr();
-        return $signed(res_thr);
+    function automatic int signed_threshold();
+        return $signed(res_threshold);
     endfunction
 
     function automatic int signed_trim(input logic [4:0] pins);
@@ -115,107 +136,121 @@ module tb_stim;
 
     task automatic expect_clean();
         check(res_done === 1'b1, "RES_DONE low");
-        check(res_err === 10'd0, $sformatf("RES_ERR = %0d", res_err));
+        check(res_errors === 10'd0, $sformatf("RES_ERRORS = %0d", res_errors));
     endtask
 
-    int expect_value;
+    // one list entry against its known currents and judgement
+    task automatic expect_entry(input string list, input int index, input entry_t got, input int p, input int n,
+                                input bit judged_case);
+        check(got.p == 16'(p) && got.n == 16'(n) && got.judged == judged_case
+              && got.expect_p == (judged_case && p > n)
+              && got.sign_case == (judged_case && (p > n ? p - n : n - p) == 120),
+              $sformatf("%s entry %0d is %0d, %0d (judged %b, case %b), expected %0d, %0d", list, index,
+                        got.p, got.n, got.judged, got.sign_case, p, n));
+    endtask
 
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "trim_low_plus";
 
-        // trim search with I_P half an LSB below I_N: the code that leaves the offset within half an LSB
+        // trim search alone with I_P half an LSB below I_N: the code that leaves the offset within half an LSB
         if (scenario == "trim_low_plus") begin
-            mode = 0; rsel = 0; offset_low_na = 24.0;
+            bench = OFFSET; trim_search = 1; rsel = 0; offset_low_na = 24.0;
             run(20); expect_clean();
             check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
             check(signed_trim(trim_lo) == 4 && trim_hi == 0, "trim pins");
             check(applied[first_valid_rise] == {16'd2034, 16'd2046}, "search currents not half an LSB apart");
         end else if (scenario == "trim_low_minus") begin
-            mode = 0; rsel = 0; offset_low_na = -36.0;
+            bench = OFFSET; trim_search = 1; rsel = 0; offset_low_na = -36.0;
             run(20); expect_clean();
             check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "trim_high_plus") begin
-            mode = 0; rsel = 1; offset_high_na = 250.0; offset_low_na = -50.0;
+            bench = OFFSET; trim_search = 1; rsel = 1; offset_high_na = 250.0; offset_low_na = -50.0;
             run(6); expect_clean();
             check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
             check(signed_trim(trim_hi) == 4 && trim_lo == 0, "trim pins");
         end else if (scenario == "trim_high_minus") begin
-            mode = 0; rsel = 1; offset_high_na = -400.0;
+            // the sign bench runs the same trim search alone
+            bench = SIGN; trim_search = 1; rsel = 1; offset_high_na = -400.0;
             run(6); expect_clean();
             check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
         end else if (scenario == "offset_low_plus37") begin
-            // threshold search: the smallest t with I_P - I_N = 2 t LSB decided as I_P > I_N
-            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
+            // threshold search alone: the smallest t with I_P - I_N = 2 t LSB decided as I_P > I_N
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
             run(15); expect_clean();
-            check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
+            check(signed_threshold() == 37, $sformatf("threshold %0d, expected 37", signed_threshold()));
         end else if (scenario == "offset_low_minus53") begin
-            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = 26.75;
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b10000; offset_low_na = 26.75;
             run(15); expect_clean();
-            check(signed_thr() == -53, $sformatf("threshold %0d, expected -53", signed_thr()));
+            check(signed_threshold() == -53, $sformatf("threshold %0d, expected -53", signed_threshold()));
         end else if (scenario == "offset_low_wide") begin
             // beyond the trim span, as an untrimmed die can be
-            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = 150.25;
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b10000; offset_low_na = 150.25;
             run(17); expect_clean();
-            check(signed_thr() == -300, $sformatf("threshold %0d, expected -300", signed_thr()));
+            check(signed_threshold() == -300, $sformatf("threshold %0d, expected -300", signed_threshold()));
         end else if (scenario == "offset_low_hold") begin
             // the threshold pair stays on the columns after the search, where the bench measures it
-            mode = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b10000; offset_low_na = -18.25;
             run(20); expect_clean();
             check(applied[applied.size() - 1] == {16'd2077, 16'd2003}, "threshold pair not held");
             check(applied[done_rise - 1] == {16'd2077, 16'd2003}, "threshold pair not applied at the end");
         end else if (scenario == "offset_low_preset") begin
             // preset d = -2 adds 12.12 nA to COLP
-            mode = 1; rsel = 0; preset = 5'b00010; offset_low_na = -30.37;
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b00010; offset_low_na = -30.37;
             run(15); expect_clean();
-            check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
+            check(signed_threshold() == 37, $sformatf("threshold %0d, expected 37", signed_threshold()));
             check(trim_lo == 5'b00010 && $signed(res_trim) == -2, "preset pins");
         end else if (scenario == "offset_high_plus37") begin
-            mode = 1; rsel = 1; preset = 5'b10000; offset_high_na = -182.5;
+            bench = OFFSET; threshold_search = 1; rsel = 1; preset = 5'b10000; offset_high_na = -182.5;
             run(5); expect_clean();
-            check(signed_thr() == 37, $sformatf("threshold %0d, expected 37", signed_thr()));
+            check(signed_threshold() == 37, $sformatf("threshold %0d, expected 37", signed_threshold()));
         end else if (scenario == "offset_high_preset") begin
             // preset d = +3 takes 200.01 nA from the difference
-            mode = 1; rsel = 1; preset = 5'b10011; offset_high_na = 467.51;
+            bench = OFFSET; threshold_search = 1; rsel = 1; preset = 5'b10011; offset_high_na = 467.51;
             run(5); expect_clean();
-            check(signed_thr() == -53, $sformatf("threshold %0d, expected -53", signed_thr()));
+            check(signed_threshold() == -53, $sformatf("threshold %0d, expected -53", signed_threshold()));
             check(trim_hi == 5'b10011 && $signed(res_trim) == 3, "preset pins");
+        end else if (scenario == "selection_not_in_bench") begin
+            // the offset bench has no sign cases
+            bench = OFFSET; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            run(20);
+            check(res_done !== 1'b1 && res_errors > 0, "a selection of no step finished");
         end else if (scenario == "sign_low_clean") begin
-            // sign: 80 judged conversions
-            mode = 2; rsel = 0; preset = 5'b10000;
+            // sign cases alone: 80 judged conversions
+            bench = SIGN; sign_cases = 1; rsel = 0; preset = 5'b10000;
             run(100); expect_clean();
-            check(res_nconv >= 80, $sformatf("only %0d decisions", res_nconv));
-            check(res_cases == 40, $sformatf("%0d judged 3%% cases, expected 40", res_cases));
+            check(res_decisions >= 80, $sformatf("only %0d decisions", res_decisions));
+            check(res_sign_cases == 40, $sformatf("%0d sign cases, expected 40", res_sign_cases));
         end else if (scenario == "sign_high_clean") begin
-            mode = 2; rsel = 1; preset = 5'b10000; offset_low_na = 500.0;
+            bench = SIGN; sign_cases = 1; rsel = 1; preset = 5'b10000; offset_low_na = 500.0;
             run(15); expect_clean();
             check(scale_mismatch == 0, "currents applied with the wrong scale");
         end else if (scenario == "sign_low_flips") begin
-            mode = 2; rsel = 0; preset = 5'b10000;
+            bench = SIGN; sign_cases = 1; rsel = 0; preset = 5'b10000;
             flips = '{10, 11, 25, 40, 41, 60, 83};
             run(100);
             check(res_done === 1'b1, "RES_DONE low");
-            check(res_err == 7, $sformatf("RES_ERR = %0d, expected the 7 injected", res_err));
+            check(res_errors == 7, $sformatf("RES_ERRORS = %0d, expected the 7 injected", res_errors));
         end else if (scenario == "sign_high_flips") begin
-            mode = 2; rsel = 1; preset = 5'b10000;
+            bench = SIGN; sign_cases = 1; rsel = 1; preset = 5'b10000;
             flips = '{30, 31, 57, 80};
             run(15);
             check(res_done === 1'b1, "RES_DONE low");
-            check(res_err == 4, $sformatf("RES_ERR = %0d, expected the 4 injected", res_err));
+            check(res_errors == 4, $sformatf("RES_ERRORS = %0d, expected the 4 injected", res_errors));
         end else if (scenario == "sign_low_drops") begin
-            mode = 2; rsel = 0; preset = 5'b10000;
+            bench = SIGN; sign_cases = 1; rsel = 0; preset = 5'b10000;
             drops = '{12, 50, 70};
             run(100);
             check(res_done === 1'b1, "RES_DONE low");
-            check(res_err == 3, $sformatf("RES_ERR = %0d, expected the 3 dropped", res_err));
+            check(res_errors == 3, $sformatf("RES_ERRORS = %0d, expected the 3 dropped", res_errors));
         end else if (scenario == "sign_low_offset") begin
             // an offset of more than 3% of full scale must fail cases
-            mode = 2; rsel = 0; preset = 5'b10000; offset_low_na = 31.0;
+            bench = SIGN; sign_cases = 1; rsel = 0; preset = 5'b10000; offset_low_na = 31.0;
             run(100);
             check(res_done === 1'b1, "RES_DONE low");
-            check(res_err == 20, $sformatf("RES_ERR = %0d, expected the 20 -3%% cases", res_err));
+            check(res_errors == 20, $sformatf("RES_ERRORS = %0d, expected the 20 -3%% cases", res_errors));
         end else if (scenario == "function_clean") begin
             // function: both ranges, range edges, trim in each range
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
+            bench = FUNCTION; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             run(80); expect_clean();
             check(signed_trim(trim_lo) == 2, $sformatf("low trim %0d, expected 2", signed_trim(trim_lo)));
             check(signed_trim(trim_hi) == -2, $sformatf("high trim %0d, expected -2", signed_trim(trim_hi)));
@@ -224,26 +259,27 @@ module tb_stim;
                   "range edges not 37 CLK after a LOAD edge");
             check(scale_mismatch == 0, "currents applied with the wrong scale");
             check(range_pin == 1'b0, "not back in the low range");
-            check(res_cases == 18, $sformatf("%0d judged 3%% cases, expected 18", res_cases));
+            check(res_sign_cases == 18, $sformatf("%0d sign cases, expected 18", res_sign_cases));
         end else if (scenario == "function_rsel_high") begin
-            mode = 3; rsel = 1; offset_low_na = 10.0; offset_high_na = -120.0;
+            // RSEL names the range whose code RES_TRIM reports, and the steps still start in the low range
+            bench = FUNCTION; rsel = 1; offset_low_na = 10.0; offset_high_na = -120.0;
             run(80); expect_clean();
             check($signed(res_trim) == -2, $sformatf("RES_TRIM %0d, expected -2", $signed(res_trim)));
+            check(range_edges == 2 && range_pin == 1'b0, "range not started low");
         end else if (scenario == "function_lockup") begin
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
+            bench = FUNCTION; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             valid_low_after_range = 1;
             run(80);
-            check(res_done !== 1'b1 && res_err > 0, "lock-up after a range change not caught");
+            check(res_done !== 1'b1 && res_errors > 0, "lock-up after a range change not caught");
         end else if (scenario == "function_wrong") begin
-            mode = 3; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
+            bench = FUNCTION; rsel = 0; offset_low_na = 10.0; offset_high_na = -120.0;
             // one case in each part: low range, high range, back in the low range
             flips = '{15, 60, 83};
             run(80);
             check(res_done === 1'b1, "RES_DONE low");
-            check(res_err == 3, $sformatf("RES_ERR = %0d, expected the 3 injected", res_err));
+            check(res_errors == 3, $sformatf("RES_ERRORS = %0d, expected the 3 injected", res_errors));
         end else if (scenario == "column") begin
-            // column and power plans
-            mode = 4; rsel = 0;
+            bench = COLUMN; rsel = 0;
             run(20);
             check(res_done === 1'b1, "RES_DONE low");
             check(done_rise - first_valid_rise == 12, $sformatf("done %0d conversions after the first valid", done_rise - first_valid_rise));
@@ -259,36 +295,105 @@ module tb_stim;
                 check(applied[first_valid_rise - 1 + i] == want, $sformatf("column conversion %0d", i));
             end
         end else if (scenario == "power") begin
-            mode = 5; rsel = 1;
+            bench = POWER; rsel = 1;
             run(5);
             check(res_done === 1'b1, "RES_DONE low");
             check(done_rise - first_valid_rise == 12, $sformatf("done %0d conversions after the first valid", done_rise - first_valid_rise));
-            check(res_err == 0, "errors");
+            check(res_errors == 0, "errors");
+            for (int i = 0; i < 12; i++)
+                check(applied[first_valid_rise - 1 + i] == {16'd2040, 16'd2040}, $sformatf("power conversion %0d", i));
+        end else if (scenario == "lists") begin
+            // known entries of every case list
+            check(stim_sign_cases::level(0) == 140 && stim_sign_cases::level(4) == 1829 && stim_sign_cases::level(9) == 3940,
+                  "sign case levels");
+            expect_entry("sign", 0, stim_sign_cases::entry(0), 4000, 80, 1);
+            expect_entry("sign", 1, stim_sign_cases::entry(1), 200, 80, 1);
+            expect_entry("sign", 2, stim_sign_cases::entry(2), 80, 4000, 1);
+            expect_entry("sign", 3, stim_sign_cases::entry(3), 200, 80, 1);
+            expect_entry("sign", 5, stim_sign_cases::entry(5), 80, 200, 1);
+            expect_entry("sign", 7, stim_sign_cases::entry(7), 80, 200, 1);
+            expect_entry("sign", 9, stim_sign_cases::entry(9), 622, 502, 1);
+            expect_entry("sign", 78, stim_sign_cases::entry(78), 80, 4000, 1);
+            expect_entry("sign", 79, stim_sign_cases::entry(79), 3880, 4000, 1);
+            begin
+                int     cases, positive;
+                entry_t entry;
+                cases = 0;
+                positive = 0;
+                for (int i = 0; i < stim_sign_cases::LENGTH; i++) begin
+                    entry = stim_sign_cases::entry(i);
+                    cases += entry.sign_case;
+                    positive += entry.sign_case && entry.expect_p;
+                end
+                check(stim_sign_cases::LENGTH == 80 && cases == 40 && positive == 20,
+                      $sformatf("sign list: %0d entries, %0d cases, %0d positive", stim_sign_cases::LENGTH, cases, positive));
+            end
+            expect_entry("six", 0, stim_function_cases::six(0), 80, 4000, 1);
+            expect_entry("six", 1, stim_function_cases::six(1), 200, 80, 1);
+            expect_entry("six", 2, stim_function_cases::six(2), 4000, 80, 1);
+            expect_entry("six", 3, stim_function_cases::six(3), 80, 200, 1);
+            expect_entry("six", 5, stim_function_cases::six(5), 2100, 1980, 1);
+            expect_entry("six", 7, stim_function_cases::six(7), 1980, 2100, 1);
+            expect_entry("six", 9, stim_function_cases::six(9), 4000, 3880, 1);
+            expect_entry("six", 11, stim_function_cases::six(11), 3880, 4000, 1);
+            expect_entry("overload", 0, stim_function_cases::overload(0), 0, 8000, 1);
+            expect_entry("overload", 1, stim_function_cases::overload(1), 2100, 1980, 1);
+            expect_entry("overload", 2, stim_function_cases::overload(2), 8000, 0, 1);
+            expect_entry("overload", 3, stim_function_cases::overload(3), 1980, 2100, 1);
+            expect_entry("two", 0, stim_function_cases::two(0), 80, 4000, 1);
+            expect_entry("two", 1, stim_function_cases::two(1), 2100, 1980, 1);
+            expect_entry("two", 2, stim_function_cases::two(2), 4000, 80, 1);
+            expect_entry("two", 3, stim_function_cases::two(3), 1980, 2100, 1);
+            check(stim_function_cases::SIX_LENGTH == 12 && stim_function_cases::OVERLOAD_LENGTH == 4
+                  && stim_function_cases::TWO_LENGTH == 4, "function list lengths");
+            expect_entry("column", 0, stim_column_cases::entry(0), 4000, 80, 0);
+            expect_entry("column", 1, stim_column_cases::entry(1), 2040, 2040, 0);
+            expect_entry("column", 6, stim_column_cases::entry(6), 80, 4000, 0);
+            expect_entry("column", 7, stim_column_cases::entry(7), 80, 80, 0);
+            expect_entry("column", 11, stim_column_cases::entry(11), 4000, 4000, 0);
+            expect_entry("power", 0, stim_power_cases::entry(0), 2040, 2040, 0);
+            check(stim_column_cases::LENGTH == 12 && stim_power_cases::LENGTH == 12, "column and power list lengths");
+        end else if (scenario == "watchdog") begin
+            // limits of the mask plus three conversions, VALID low and then high to pass
+            stim_watchdog::state_t w;
+            w = stim_watchdog::arm(1'b0, 200);
+            check(w.awaiting && w.limit == 5, $sformatf("low-range limit %0d, expected 5", w.limit));
+            for (int i = 0; i < 5; i++) w = stim_watchdog::watch(w, 1'b1, 1'b0);
+            check(w.awaiting && !w.expired, "expired within the limit");
+            w = stim_watchdog::watch(w, 1'b1, 1'b0);
+            check(!w.awaiting && w.expired, "not expired after the limit");
+            w = stim_watchdog::arm(1'b1, 200);
+            check(w.limit == 23, $sformatf("high-range limit %0d, expected 23", w.limit));
+            w = stim_watchdog::watch(w, 1'b1, 1'b1);
+            check(w.awaiting, "VALID high without a low first passed");
+            w = stim_watchdog::watch(w, 1'b1, 1'b0);
+            w = stim_watchdog::watch(w, 1'b1, 1'b1);
+            check(!w.awaiting && !w.expired, "VALID low then high not passed");
         end else if (scenario == "valid_stuck_low") begin
             // missing or garbled inputs must never pass
-            mode = 1; rsel = 0; preset = 5'b10000; valid_low = 1;
+            bench = OFFSET; threshold_search = 1; rsel = 0; preset = 5'b10000; valid_low = 1;
             run(40);
-            check(res_done !== 1'b1 && res_err > 0, "valid stuck low not caught");
+            check(res_done !== 1'b1 && res_errors > 0, "valid stuck low not caught");
         end else if (scenario == "dout_unknown") begin
-            mode = 1; rsel = 1; preset = 5'b10000; dout_unknown = 1;
+            bench = OFFSET; threshold_search = 1; rsel = 1; preset = 5'b10000; dout_unknown = 1;
             run(10);
-            check(res_done !== 1'b1 && res_err > 0, "unknown dout not caught");
+            check(res_done !== 1'b1 && res_errors > 0, "unknown dout not caught");
         end else if (scenario == "dout_unknown_sign") begin
-            mode = 2; rsel = 1; preset = 5'b10000; dout_unknown = 1;
+            bench = SIGN; sign_cases = 1; rsel = 1; preset = 5'b10000; dout_unknown = 1;
             run(15);
-            check(res_err >= 80, $sformatf("unknown dout gave only %0d errors", res_err));
+            check(res_errors >= 80, $sformatf("unknown dout gave only %0d errors", res_errors));
         end else if (scenario == "dout_inverted") begin
-            mode = 2; rsel = 1; preset = 5'b10000; invert_dout = 1;
+            bench = SIGN; sign_cases = 1; rsel = 1; preset = 5'b10000; invert_dout = 1;
             run(15);
-            check(res_err == 80, $sformatf("inverted dout gave %0d errors", res_err));
+            check(res_errors == 80, $sformatf("inverted dout gave %0d errors", res_errors));
         end else if (scenario == "load_missing") begin
-            mode = 0; rsel = 1; cut_load = 1;
+            bench = OFFSET; trim_search = 1; rsel = 1; cut_load = 1;
             run(10);
             check(res_done !== 1'b1, "RES_DONE without LOAD");
-        end else if (scenario == "bad_mode") begin
-            mode = 6; rsel = 1;
+        end else if (scenario == "unknown_step") begin
+            bench = UNKNOWN_STEP; rsel = 1;
             run(10);
-            check(res_done !== 1'b1 && res_err > 0, "unknown mode finished");
+            check(res_done !== 1'b1 && res_errors > 0, "unknown step finished");
         end
 
         else begin
@@ -296,8 +401,9 @@ module tb_stim;
             $display("FAIL: no scenario %s", scenario);
         end
 
-        $display("tb_stim %s: done %b at %0.2f us, err %0d thr %0d trim %0d nconv %0d cases %0d, %0d failures", scenario, res_done,
-                 done_time / 1000.0, res_err, signed_thr(), $signed(res_trim), res_nconv, res_cases, failures);
+        $display("tb_stim %s: done %b at %0.2f us, errors %0d threshold %0d trim %0d decisions %0d sign cases %0d, %0d failures",
+                 scenario, res_done, done_time / 1000.0, res_errors, signed_threshold(), $signed(res_trim), res_decisions,
+                 res_sign_cases, failures);
         if (failures == 0) $display("RESULT PASS");
         else $display("RESULT FAIL");
         $finish;

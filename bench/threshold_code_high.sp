@@ -1,0 +1,23 @@
+BOAS high-range decision threshold at a preset trim code, mid-scale common mode, 27 C and 1.8 V
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.param code = 0
+VTCODE TCODE 0 {code}
+.control
+set t_step = 2n
+set t_search = 6u
+set t_period = 100n
+set lsb_na = 5
+alter vrsel dc=1.8
+op
+let found = v(tcode)
+.include bench/lib/trim_preset.sp
+set trim_done = 1
+set trim_code = "$&found"
+.endc
+.include bench/lib/offset_search.sp
+.end

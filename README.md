@@ -99,6 +99,29 @@ circuits and benches of commit dcd37c3, and keeps its whole output in build/reco
 | overload_record | the function sequence at tt, ss and ff, whose cases include twice full scale on one column and then a 3% case of the other sign, in each range | no wrong decision at tt, ss or ff |
 | crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met. The low catch, which held X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives before its threshold was raised, holds 0.308 V there. The catch's stretch row on its short dip (0.22 to 0.23 V against 0.3 V) misses there as at every corner |
 
+## Channel model
+
+model/boas_channel.sv is a real-number SystemVerilog model of the channel around the real sequencer,
+with the IP's pins and the column currents as reals. While RST is low X integrates
+I_N - I_P (1 + gain error) + LSB x code + DAC zero + offset on c_int, the catches bound it, and at the
+rising edge of LATCH the latch compares X with Y and drives CMP after its decision time. The bench
+`model` (model/threshold.py) takes every parameter from block runs at the corner that signoff hands it,
+through its header and netlist, so the drawn blocks are their extracted netlists:
+
+| Parameter | Block run |
+|---|---|
+| mirror gain error and front-end offset, each range | model/blocks/front_end.sp: bias, both clamps with pedestals, mirror, X held at 0.45 V |
+| DAC LSB and code-0 current, each range | model/blocks/trim_dac.sp: every code, columns held at 0.8 V |
+| capacitance on X | model/blocks/integration.sp: the whole core, windows of +30 and -30 nA |
+| VRST and X - Y after RST | bench/blocks/integrator_reset_low.sp |
+| catch levels | bench/blocks/catch_levels.sp |
+| latch offset, decision time at 1 mV | bench/blocks/latch_offset.sp, bench/blocks/latch_decision.sp |
+
+It then finds the decision threshold at codes -8, 0 and +8 in the model and in the transistor channel
+(model/channel_threshold.sp) with the same search, and prints the worst difference as
+threshold_error_na. The model has no memory between conversions and no noise, so it says nothing about
+the history effects that the sign and column benches measure (design note "The channel model").
+
 ## Pins
 
 | Pin | Direction | Range | Meaning |

@@ -1,0 +1,133 @@
+# BOAS column sense amplifier
+
+BOAS decides the sign of I_P - I_N, the difference of a positive and a negative column current of a
+current-mode vector-matrix multiplier. It has two ranges, chosen by a pin: columns of 20 nA to 1 uA at
+1 MS/s, and columns of 0.2 to 10 uA at 10 MS/s. A signed 5-bit trim DAC in each range makes the two
+branch currents equal at zero differential input. The codes are found once at 27 C and 1.8 V and then
+held from 0 to 70 C and from 1.62 to 1.98 V. It is built on SKY130 from hand-written transistor
+circuits, with a synthesisable sequencer.
+
+## How it works
+
+Each column is held at VREF (0.8 V) by a regulated cascode around a five-transistor OTA, so the array's
+cells see a fixed drain voltage whatever their current. A PMOS pedestal adds a fixed current to each
+column inside the clamp (1.5 uA in the low range, 7.5 uA in the high range), so that the clamp and the
+mirror stay fast at the smallest column currents. Clamp P's current flows through a cascoded NMOS mirror
+that pulls it out of the integration node X, and clamp N pushes its own current straight into X. While
+RST is low, X therefore integrates I_N - I_P, and the pedestals cancel to their mismatch.
+
+X is a 1 pF MIM capacitor, 1.44 pF with everything that loads it, and a second capacitor Y with the same
+switches and drains holds the reset level. A conversion is 3 ticks of reset, 6 of integration and one of
+LATCH, so X integrates for 600 ns in the low range and 60 ns in the high range. A difference of 3% of full
+scale then moves X by 12 mV. At the rising edge of LATCH a StrongARM latch compares X with Y, and the
+sequencer captures its decision into DOUT. Two catches bound X and Y, so an overloaded column cannot
+drive the latch out of its input range or leave charge for the next conversion.
+
+The trim DAC steers binary-weighted PMOS units to COLP or COLN, or to VSS when a bit is off. The units
+always conduct, so a code change moves no bias. One LSB is 6.07 nA in the low range and 66.3 nA in the
+high range at tt, so the 15 codes of each sign cover 3.8 and 3.9 sigma of the untrimmed offset.
+
+```
+ VDD ──┬───────────────┬─────────────────────── trim DAC (TRIM4 steers to COLP or COLN)
+   pedestal P      pedestal N                         │
+       │               │                              │
+ COLP ─┴─[clamp P]──► D ══ cascoded mirror (low / high pair) ══► pulls I_P + I_ped out of X
+ COLN ─┴─[clamp N]──► X ◄── pushes I_N + I_ped ── C_INT 1 pF, catch on X (0.3 / 0.65 V)
+                      X ══ S_EQ ══ Y ── C_HOLD 1 pF, matched drains, catch on Y
+                      X, Y ── S_R ── VRST (9/16 of VREF, buffered, 32 pF)
+                      X, Y ──► StrongARM (PMOS input) ── SR latch ──► CMP
+ IBIAS ──► bias (OTA tails, pedestals, VRST, catch references, RANGE switching)
+ CLK, RST_N, RANGE, TRIM_LO, TRIM_HI ──► boas_seq ──► RST, LATCH, RANGE, TRIM; CMP ──► DOUT, VALID, LOAD
+```
+
+## Pins
+
+| Pin | Direction | Range | Meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| COLP, COLN | current in | 20 nA to 1 uA (low), 0.2 to 10 uA (high) | column currents, each pin held at VREF |
+| VREF | in | 0.80 V | column reference; the VRST divider takes about 0.4 uA from it |
+| IBIAS | current in | 1 uA | reference current, temperature independent; the pin sits one NMOS V_GS above VSS |
+| CLK | in | 100 MHz, 0 to VDD | |
+| RST_N | in | 0 to VDD | asynchronous reset, low active |
+| RANGE | in | 0 to VDD | 0 low range, 1 high range |
+| TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB |
+| DOUT | out | 0 to VDD | 1 when I_P > I_N |
+| VALID | out | 0 to VDD | DOUT is a settled decision |
+| LOAD | out | 0 to VDD | high exactly while the core is in reset; the array applies new column currents at its rising edge |
+
+## Timing
+
+| Phase | Low range | High range |
+|---|---|---|
+| Conversion | 100 CLK, 1 us | 10 CLK, 100 ns |
+| Reset, LOAD high | 30 CLK, 300 ns | 3 CLK, 30 ns |
+| Integration | 60 CLK, 600 ns | 6 CLK, 60 ns |
+| LATCH high | 10 CLK, 100 ns | 1 CLK, 10 ns |
+
+```
+tick        | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 0 | 1 |
+LOAD, RST  _/‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾‾‾‾‾‾‾
+LATCH      _________________________________________/‾‾‾\_______
+X - Y       reset level  \___ integrates I_N - I_P ___ held
+DOUT, VALID =X===========================================X=======
+            ^ new currents, RANGE and code taken         ^ this conversion's result
+```
+
+A tick is one CLK in the high range and ten in the low range. DOUT and VALID change together at the CLK
+edge at which LOAD rises, and then hold the result of the conversion that has just ended. RANGE and the
+trim code are registered at the same edge. TRIM_LO and TRIM_HI have no synchronizer, so they must be
+stable from one CLK before that edge until one after it; the simplest rule is to change them only while
+LOAD is low. RANGE passes a two-stage synchronizer. The first conversion starts at the third CLK edge
+after RST_N is released, and VALID stays low for that conversion and the next.
+
+## Application
+
+### Finding and holding the trim codes
+
+The codes are found once, at power-up at 27 C and 1.8 V, by a binary search in each range that the
+array controller runs through the pins. The array programs both columns of the pair to mid-scale, with
+I_N three codes of the column DAC above mid-scale and I_P three below, so that I_N exceeds I_P by 3 nA in
+the low range (30 nA in the high range). Starting at code 0, each valid decision halves the span of
+codes from -15 to +15: DOUT = 1 (the channel still sees I_P larger) moves the code up, DOUT = 0 moves it
+down, and after five valid decisions the lowest code that gives DOUT = 0 is kept. That code leaves the
+threshold between -3.0 and +3.1 nA in the low range and between -30 and +37 nA in the high range at the
+trim condition, half an LSB either side of zero. A code is applied at the next conversion start, so each
+step of the search takes two conversions if the controller waits for the result of its own code: 10 us
+in the low range and 1 us in the high range, after the first valid conversion.
+
+The controller then holds the two codes in its own registers and drives TRIM_LO and TRIM_HI with them.
+The codes are not stored in BOAS, so they must be searched again after every power-up. They are not
+searched again over temperature and supply: the residual offset stays within the limits from 0 to 70 C
+and from 1.62 to 1.98 V with the code found at 27 C.
+
+### What a RANGE change costs
+
+A range change is taken at the first LOAD rise that comes at least two CLK periods after RANGE moves.
+From that conversion on, VALID stays low until the pedestals and the DAC references have settled: at
+least 200 CLK (2 us), and never before the second conversion after the change. In CLK periods from the
+conversion start that takes the change, the first valid result comes out after
+
+| Change | First valid DOUT | Conversions with VALID low |
+|---|---|---|
+| low to high | 212 CLK | 20 |
+| high to low | 308 CLK | 2 |
+
+so a change into the high range costs about 2.1 us and a change into the low range about 3.1 us. The
+trim code of the new range is used from the first conversion of that range, so both codes can be held
+and the range switched as often as the array needs.
+
+### Sharing the bias in a bank
+
+The specification plans a bank of sixteen channels that share one bias. In BOAS the bias block
+(boas_bias) makes every gate line from the IBIAS pin: the OTA tail line, the two pedestal lines, the
+DAC and mirror references, the catch references and the VRST buffer. A bank would keep one bias block
+and run its lines to the sixteen channels, while every clamp, pedestal, mirror, DAC, integrator, catch
+and latch stays in its channel, so each channel's mismatch and its trim codes remain its own. The lines
+carry no signal current, only gate capacitance, so each channel adds about 10 fF a line and a few hundred
+femtofarads in all. VRST is different, because every reset returns charge to it: up to 0.5 pC from one
+channel after a full-scale conversion, so sixteen channels that reset together would move the 32 pF of
+decoupling by up to 250 mV. A shared VRST therefore needs its decoupling and its buffer scaled with the
+number of channels, or each channel keeps its own buffer. RANGE switches the bias, so a bank shares one
+range. None of this is simulated yet: every figure in this datasheet is for one channel with its own
+bias.
