@@ -66,15 +66,19 @@ its last run gave. The runs are named in the README's table of results.
        conversion under way and the next (after a range change also for at least 2 us, case 3
        below), and holds RST while
        RST_N is low.
-     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq: both pass
-       (function at tt: no wrong decision, 18 sign cases of 64 valid decisions)
+     - function (RANGE edge 37 CLK after a load edge); sequencer testbench tb_seq; logic_bench
+       (RANGE changed at every CLK of a conversion in both ranges, trim pins moved mid-conversion,
+       RST_N asserted at every phase): all pass (function at tt: no wrong decision, 18 sign cases of
+       64 valid decisions; logic_bench: no failure)
    * - R7
      - The sequencer's power (about 70 uW at 100 MHz) was left out of the power rows.
      - major
      - The power rows count the transistor circuit, as the specification's "(schematic
-       transistors)" says; the sequencer's power will come from the flow and stand beside them in
-       the datasheet. A ripple prescaler keeps 100 MHz on one flip-flop in the low range.
-     - logic_flow: not built yet (pending)
+       transistors)" says; the sequencer's power comes from the flow and stands beside them in
+       the datasheet. A ripple prescaler keeps 100 MHz on one flip-flop in the low range, and CLK
+       gets no clock tree.
+     - logic_flow: 57.8 uW in the low range and 216.7 uW in the high range at 100 MHz, from a
+       simulation of the routed netlist (design note "Sequencer through the stock OpenROAD flow")
    * - R8
      - After a 9.8 uA N > P conversion, X and Y share to about 0.71 V and a class-A VRST replica
        brings them back only to 0.57 V in 30 ns, so MN2 sinks 17 nA extra.

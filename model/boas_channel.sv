@@ -18,23 +18,23 @@ module boas_channel (
 );
 
     // block figures
-    // Each is replaced by a plusarg of the same name. The defaults are typical figures of the
-    // schematic blocks.
-    real gain_error_low  = -1.2e-3;    // mirror gain error
-    real gain_error_high = -3.0e-3;
-    real offset_low      = 0.0;        // front end's own current into X, A
-    real offset_high     = 0.0;
-    real lsb_low         = 6.07e-9;    // trim DAC step, A
-    real lsb_high        = 66.3e-9;
+    // Each is replaced by a plusarg of the same name. The defaults are the figures that the bench
+    // model gave at tt, with the mirror, integrator and latch extracted.
+    real gain_error_low  = -5.04e-4;   // mirror gain error
+    real gain_error_high = -1.332e-3;
+    real offset_low      = 0.163e-9;   // front end's own current into X, A
+    real offset_high     = 1.59e-9;
+    real lsb_low         = 6.070e-9;   // trim DAC step, A
+    real lsb_high        = 66.33e-9;
     real trim_zero_low   = 0.0;        // trim DAC current at code 0, A
     real trim_zero_high  = 0.0;
-    real c_int           = 1.0e-12;    // integration capacitor, F
-    real v_reset         = 0.452;      // VRST
-    real xy_reset        = 0.0;        // X - Y at the end of RST
+    real c_int           = 1.436e-12;  // capacitance on X, F
+    real v_reset         = 0.4517;     // VRST
+    real xy_reset        = 22e-6;      // X - Y at the end of RST
     real catch_low       = 0.323;      // lowest X that the low catch holds
-    real catch_high      = 0.627;      // highest X that the high catch lets through
-    real latch_offset    = 0.0;        // X - Y at which CMP changes
-    real decision_ns     = 1.7;        // LATCH to CMP at 1 mV
+    real catch_high      = 0.625;      // highest X that the high catch lets through
+    real latch_offset    = -0.122e-3;  // X - Y at which CMP changes
+    real decision_ns     = 2.33;       // LATCH to CMP at 1 mV
 
     initial begin
         void'($value$plusargs("gain_error_low=%f", gain_error_low));

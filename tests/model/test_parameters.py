@@ -17,7 +17,7 @@ def case(name):
 
 class FrontEnd(unittest.TestCase):
     def test_known_answer(self):
-        values = parameters.front_end(case("front_end.log"))
+        values = parameters.front_end(case("front_end.txt"))
         # low: the step takes 101 nA for 100 nA more I_P, so the mirror gives 1% too much
         self.assertAlmostEqual(values["gain_error_low"], 0.01, places=9)
         self.assertAlmostEqual(values["offset_low"], 5.1e-9, places=15)
@@ -26,36 +26,36 @@ class FrontEnd(unittest.TestCase):
         self.assertAlmostEqual(values["offset_high"], 2.0e-9, places=15)
 
     def test_missing_figure_fails(self):
-        text = case("front_end.log").replace("high_step_na = -998\n", "")
+        text = case("front_end.txt").replace("high_step_na = -998\n", "")
         with self.assertRaises(parameters.ParameterError):
             parameters.front_end(text)
 
     def test_garbled_number_fails(self):
-        text = case("front_end.log").replace("-101", "-1O1")
+        text = case("front_end.txt").replace("-101", "-1O1")
         with self.assertRaises(parameters.ParameterError):
             parameters.front_end(text)
 
     def test_two_different_values_fail(self):
         with self.assertRaises(parameters.ParameterError):
-            parameters.front_end(case("front_end.log") + "low_mid_na = 3\n")
+            parameters.front_end(case("front_end.txt") + "low_mid_na = 3\n")
 
 
 class TrimDac(unittest.TestCase):
     def test_known_answer(self):
-        values = parameters.trim_dac(case("trim_dac.log"))
+        values = parameters.trim_dac(case("trim_dac.txt"))
         self.assertAlmostEqual(values["lsb_low"], 6.0e-9, places=15)
         self.assertAlmostEqual(values["trim_zero_low"], 0.5e-9, places=15)
         self.assertAlmostEqual(values["lsb_high"], 66.0e-9, places=15)
         self.assertAlmostEqual(values["trim_zero_high"], -2.0e-9, places=15)
 
     def test_missing_code_fails(self):
-        text = "\n".join(line for line in case("trim_dac.log").splitlines() if line != "trim_high 7 460")
+        text = "\n".join(line for line in case("trim_dac.txt").splitlines() if line != "trim_high 7 460")
         with self.assertRaises(parameters.ParameterError):
             parameters.trim_dac(text)
 
     def test_repeated_code_fails(self):
         with self.assertRaises(parameters.ParameterError):
-            parameters.trim_dac(case("trim_dac.log") + "trim_low 3 18.5\n")
+            parameters.trim_dac(case("trim_dac.txt") + "trim_low 3 18.5\n")
 
 
 class Integration(unittest.TestCase):
@@ -75,15 +75,15 @@ class Integration(unittest.TestCase):
 
 class Channel(unittest.TestCase):
     def test_known_answer(self):
-        thresholds = parameters.channel_thresholds(case("channel.log"), (-8, 0, 8))
+        thresholds = parameters.channel_thresholds(case("channel.txt"), (-8, 0, 8))
         self.assertEqual(thresholds, {-8: -47.5, 0: 1.25, 8: 49.0})
 
     def test_wrong_order_fails(self):
         with self.assertRaises(parameters.ParameterError):
-            parameters.channel_thresholds(case("channel.log"), (8, 0, -8))
+            parameters.channel_thresholds(case("channel.txt"), (8, 0, -8))
 
     def test_missing_threshold_fails(self):
-        text = case("channel.log").replace("offset_na = 1.25\n", "")
+        text = case("channel.txt").replace("offset_na = 1.25\n", "")
         with self.assertRaises(parameters.ParameterError):
             parameters.channel_thresholds(text, (-8, 0, 8))
 

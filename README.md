@@ -168,15 +168,18 @@ reset, so a release with RANGE high counts as a range change and VALID rises 2 u
 
 ## Using it
 
-The project needs the machine's ngspice 45, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
-Python 3 and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs the machine's ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts ($FLOW_HOME), Magic, Netgen, KLayout, Python 3 and `signoff`, the sign-off
+command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is listed in signoff/pending. The datasheet's plots also need matplotlib
+(`python3 -m pip install matplotlib`), which CI does not use.
 
 ```
-make        # builds the cosimulated sequencer and runs the channel at typical, printing its decisions
-make test   # what CI runs: builds, draws the layouts, the project's own tests, signoff run on every
-            # configuration in signoff/, and the open items
+make          # builds the cosimulated sequencer and runs the channel at typical, printing its decisions
+make test     # what CI runs: builds, draws the layouts, the project's own tests, signoff run on every
+              # configuration in signoff/, and the open items
 make records  # the recorded sweeps below, each also a target of its own
+make plots    # the datasheet's plots in doc/plots, from the records and the last make test
 ```
 
 ## Layout of the repository
@@ -185,8 +188,10 @@ make records  # the recorded sweeps below, each also a target of its own
 |---|---|
 | ip/ | one SPICE subcircuit a block: boas_bias, boas_clamp, boas_mirror, boas_trimdac, boas_integrator, boas_catch, boas_latch, and boas_core that wires them |
 | rtl/ | boas_seq, the sequencer |
+| model/ | the channel's real-number model, its block decks and threshold bench, and the 200-die record |
+| flow/ | the sequencer through the stock OpenROAD flow, the command of logic_flow |
 | layout/ | one Magic Tcl script a drawn block (mirror, integrator, latch); `make layout` writes build/layout/ |
-| bench/ | one ngspice deck a row of the specification; bench/blocks holds the block benches, bench/lib the array column, the channel with its cosimulated sequencer, the bench stimulus and the shared measurement fragments, and bench/records.toml the configuration of the recorded sweeps |
+| bench/ | one ngspice deck a row of the specification; bench/blocks holds the block benches, bench/lib the array column, the channel with its cosimulated sequencer, the bench stimulus (one small part for each search and case list) and the shared measurement fragments, bench/logic the sequencer's benches around the model, and bench/records.toml the configuration of the recorded sweeps |
 | signoff/ | the configurations (boas.toml with the locked limits, blocks.toml, one for each drawn block) and the open items |
-| tests/ | logic testbenches, tests of the measurement fragments, planted faults, and their inputs in tests/cases |
-| doc/ | the design review and the design notes |
+| tests/ | logic testbenches, tests of the measurement fragments, the model's and the flow's parsers, planted faults, and their inputs in tests/cases |
+| doc/ | the datasheet, the design review, the design notes, and the datasheet's plots with their script |
