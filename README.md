@@ -30,8 +30,8 @@ schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from `make test` in a clean clone of commit dcd37c3 on 2026-12-20 (the
-whole CI, 19 min 35 s on 8 cores), except where a record names its own run. Every channel bench
+The figures below come from `make test` in a clean clone of commit cc947cb on 2026-12-20 (the
+whole CI, 23 min 11 s on 8 cores), except where a record names its own run. Every channel bench
 simulates the extracted netlists of the three drawn blocks (mirror, integrator, latch) and the
 schematics of the clamps, the trim DAC, the catches and the bias, with estimated wire loads between
 blocks. signoff reports such a mix as "on the schematic". Offset rows are judged on six fixed-seed
@@ -51,10 +51,15 @@ channel rows use nominal devices at the corner's own supply and temperature (tt 
 | column_high, column voltage change | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | unmet, pending after three recorded attempts |
 | loop_low, phase margin | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | met |
 | loop_high, phase margin | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | met |
-| power_low | 20 uW | 19.3 uW | | | met |
-| power_high | 110 uW | 97.3 uW | | | met |
+| power_low | 20 uW | 19.27 uW | | | met |
+| power_high | 110 uW | 97.33 uW | | | met |
 | noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | met |
-| model_threshold, logic_bench, logic_reset, flow rows | | | | | not built, pending |
+| model_threshold, model minus transistors at codes -8, 0, +8 | 3 nA | +0.77 nA | | | met |
+| logic_bench, failed checks of the sequencer around the model | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow_setup_slow, flow_hold_slow (routed sequencer, 5% derate) | 0 ns | 0.612 ns, 0.605 ns | | | met |
+| flow_setup_fast, flow_hold_fast | 0 ns | 3.476 ns, 0.149 ns | | | met |
+| flow_violations, routed | 0 | 0 | | | met |
 
 A sign case is one of the judged 3% differences. The sign benches also judge the full-scale
 conversion before each case, and the errors count both, so the worst count would be 80 (function:
@@ -75,21 +80,28 @@ errors in both decks and an LVS match:
 | boas_integrator | X - Y 1 ns after RST, at most 0.1 mV | 0.045 mV | 0.030 mV | 0.063 mV | SIGNOFF PASS |
 | boas_latch | decision time at 1 mV, at most 5 ns | 2.55 ns | 4.47 ns | 1.88 ns | SIGNOFF PASS |
 
-Everything unmet or not built is listed in signoff/pending, which `make test` prints. In that run
-boas ended SIGNOFF OPEN and the other four configurations SIGNOFF PASS. Of its 19 min 35 s, the 144
-offset runs took most: a low-range run took a median of 36 s and a high-range run 65 s, each on one
-core with all eight busy. The trim, threshold and sign transients stop as soon as the stimulus
-reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns time step was too
-coarse for the high-range sign bench"). Before that change the same check took 25 to 31 minutes,
-with offset runs of 43 to 61 s and 87 to 110 s. A second clean clone, of f411208 with nothing beside
-it, gave the same figures in 21 min 16 s. The channel benches start X, Y, VRST and both columns at their operating levels (design
+Everything unmet is listed in signoff/pending, which `make test` prints: only column_high, after three
+recorded attempts. In that run boas ended SIGNOFF OPEN and the other four configurations SIGNOFF PASS,
+and both of boas's planted faults were caught (a trim DAC bit of half weight by model_threshold, the
+settling mask's weights swapped by logic_bench). Of its 23 min 11 s, the spec checks of boas took
+19 min 42 s and its faults 75 s. Most of the spec time goes to the 144 offset runs, of which a low-range
+run took a median of 36 s and a high-range run 65 s in the clean-clone run of dcd37c3, each on one core
+with all eight busy. The trim, threshold and sign transients stop as soon as the
+stimulus reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns time step was
+too coarse for the high-range sign bench"). The model bench takes about a minute and the flow about two
+on two cores. The channel benches start X, Y, VRST and both columns at their operating levels (design
 note "Operating points the channel does not power up into").
+
+At 100 MHz the routed sequencer draws 57.8 uW in the low range and 216.7 uW in the high range
+(logic_flow, from a simulation of the routed netlist). The power rows count the transistor circuit
+without it, as the specification says. The datasheet, doc/datasheet.md, carries the same figures.
 
 ## Records
 
 Sweeps too long for CI are make targets on bench/records.toml, whose rows carry the project's own
-limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-20 on the
-circuits and benches of commit dcd37c3, and keeps its whole output in build/records/.
+limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-20, on the
+circuits and benches of commit dcd37c3, except model_dies (cc947cb), threshold_codes and column_curve
+(6e0e7d2), whose circuits are those of dcd37c3. Each keeps its whole output in build/records/.
 
 | Target | What it runs | Result |
 |---|---|---|
@@ -97,6 +109,9 @@ circuits and benches of commit dcd37c3, and keeps its whole output in build/reco
 | sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -7 to +4 low, -4 to +3 high) |
 | first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -8 to +5) |
 | overload_record | the function sequence at tt, ss and ff, whose cases include twice full scale on one column and then a 3% case of the other sign, in each range | no wrong decision at tt, ss or ff |
+| model_dies | the channel model on 200 dies (make model_dies, see "Channel model" below) | every die trimmed inside the span (codes -10 to +12 low, -12 to +13 high); residual offset at 0 and 70 C, 1.62 and 1.98 V within -9.0 to +11.5 nA (low, sigma up to 3.9 nA) and -105 to +115 nA (high, sigma up to 39 nA); no die over a limit; no wrong decision on 4000 sign cases of 3% of full scale in each range at each condition |
+| threshold_codes | the low- and high-range threshold at codes -15, -10, -5, 0, 5, 10, 15 at tt | -90.7 to +91.9 nA (low) and -980 to +1005 nA (high), 6.09 nA and 66.2 nA a code on average |
+| column_curve | static column voltage from the lowest to the highest current at tt, ss and ff | at most 0.60 mV (low) and 2.58 mV (high) of change |
 | crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met. The low catch, which held X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives before its threshold was raised, holds 0.308 V there. The catch's stretch row on its short dip (0.22 to 0.23 V against 0.3 V) misses there as at every corner |
 
 ## Channel model
@@ -119,7 +134,20 @@ through its header and netlist, so the drawn blocks are their extracted netlists
 
 It then finds the decision threshold at codes -8, 0 and +8 in the model and in the transistor channel
 (model/channel_threshold.sp) with the same search, and prints the worst difference as
-threshold_error_na. The model has no memory between conversions and no noise, so it says nothing about
+threshold_error_na. In the clean-clone run of cc947cb at tt:
+
+| Code | Transistors | Model | Difference |
+|---|---|---|---|
+| -8 | -48.02 nA | -47.5 nA | +0.52 nA |
+| 0 | +0.48 nA | +1.0 nA | +0.52 nA |
+| +8 | +48.73 nA | +49.5 nA | +0.77 nA |
+
+The block runs gave a gain error of -504 ppm (low) and -1332 ppm (high), a front-end offset of
++0.16 nA and +1.59 nA, an LSB of 6.070 nA and 66.33 nA, 1.436 pF on X, a latch offset of -0.12 mV and a
+decision time of 2.33 ns. Both searches step I_P - I_N by 0.5 nA, so each threshold carries up to
+0.5 nA of rounding. With the trim DAC's bit 3 cut to half its units (the planted fault), the model
+follows the smaller fitted LSB but not the missing weight, and in the same run's fault check the
+difference grew to 10.1 nA. The model has no memory between conversions and no noise, so it says nothing about
 the history effects that the sign and column benches measure (design note "The channel model").
 
 ## Pins

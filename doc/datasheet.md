@@ -81,18 +81,122 @@ stable from one CLK before that edge until one after it; the simplest rule is to
 LOAD is low. RANGE passes a two-stage synchronizer. The first conversion starts at the third CLK edge
 after RST_N is released, and VALID stays low for that conversion and the next.
 
+## Electrical characteristics
+
+Every row of the specification, held at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The
+channel rows simulate the mirror, the integrator and the latch from their extracted layouts, and the
+clamps, the trim DAC, the catches and the bias as schematics with estimated wire loads. Offset rows use
+six fixed-seed mismatch samples at each of 0 and 70 C and 1.62 and 1.98 V at every corner, after a trim
+search at 27 C and 1.8 V. The other rows use nominal devices. Every figure comes from the clean-clone
+`make test` of commit cc947cb on 2026-12-20, the README's table of results too.
+
+| Row | Limit | tt | ss | ff | Netlists | Status |
+|---|---|---|---|---|---|---|
+| offset_low, residual offset after trim, low range | ±15 nA | -9.3 to +10.7 nA | -8.1 to +7.9 nA | -9.6 to +8.3 nA | extracted core | met |
+| offset_high, residual offset after trim, high range | ±150 nA | -70 to +50 nA | -30 to +80 nA | -45 to +65 nA | extracted core | met |
+| offset_low_stretch (stretch) | ±8 nA | +10.7 nA worst | | | extracted core | missed, 6 of 72 outside |
+| sign_low, wrong decisions at 3% of full scale, 1 MS/s | 0 | 0 of 40 cases | 0 | 0 | extracted core | met |
+| sign_high, wrong decisions at 3% of full scale, 10 MS/s | 0 | 0 of 40 cases | 0 | 0 | extracted core | met |
+| function, both ranges with a range change | 0 | 0 of 18 cases | | | extracted core | met |
+| column_low, column voltage change over the windows | 15 mV | 5.7 mV | 5.6 mV | 6.5 mV | extracted core | met |
+| column_high, column voltage change over the windows | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | extracted core | unmet after three recorded attempts |
+| loop_low, clamp phase margin, 20 nA to 1 uA | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | schematic | met |
+| loop_high, clamp phase margin, 0.2 to 10 uA | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | schematic | met |
+| power_low, without the column currents | 20 uW | 19.27 uW | | | extracted core | met |
+| power_high, without the column currents | 110 uW | 97.33 uW | | | extracted core | met |
+| noise_low, input-referred, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | extracted core | met |
+| model_threshold, model minus transistors, low range | ±3 nA | +0.77 nA | | | model against extracted core | met |
+| logic_bench, failed checks | 0 | 0 | | | RTL and model | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
+| flow_setup_slow, flow_hold_slow, 5% derate | 0 ns | 0.612 ns, 0.605 ns | | | routed sequencer, slow Liberty, maximum RC | met |
+| flow_setup_fast, flow_hold_fast, 5% derate | 0 ns | 3.476 ns, 0.149 ns | | | routed sequencer, fast Liberty, minimum RC | met |
+| flow_violations, routed | 0 | 0 | | | routed sequencer | met |
+
+"Extracted core" means the mirror, the integrator and the latch from their extracted layouts and the
+other blocks as schematics. A sign case is one judged 3% difference; the errors also count the
+full-scale conversion before each case. The column rows measure the column voltage over every
+integration window of conversions at the range's lowest and highest currents, so they include the
+settling after a step of current at reset. In the high range a 10 uA step still moves the column when
+RST ends, which is why column_high misses (design note "Column voltage in the high range misses
+15 mV"). The noise figure is an estimate, because ngspice has no periodic noise analysis. The flow rows
+are tabulated under tt only because they come from one run of the flow, which times its own slow and
+fast corners.
+
+The sequencer is not part of the power rows, which count the transistor circuit as the specification
+says. At 100 MHz the routed sequencer draws 57.8 uW in the low range and 216.7 uW in the
+high range (logic_flow, from a simulation of the routed netlist at typical). Six flip-flops on CLK take
+about half of the low-range figure whatever the range.
+
+The drawn blocks each hold one row on their extracted layout, in a configuration of their own with zero
+DRC errors in both decks and an LVS match:
+
+| Block | Row on the extracted layout | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| boas_mirror | gate time constant, high range | 6 ns | 5.21 ns | 4.98 ns | 5.66 ns |
+| boas_integrator | X - Y 1 ns after RST | 0.1 mV | 0.045 mV | 0.030 mV | 0.063 mV |
+| boas_latch | decision time at 1 mV | 5 ns | 2.55 ns | 4.47 ns | 1.88 ns |
+
+## Curves
+
+The plots are written by `make plots` (doc/plots/make_plots.py) from the recorded results named under
+each.
+
+![Residual offset against temperature](plots/offset_vs_temperature.png)
+
+Residual offset of every mismatch sample against temperature, with the code found at 27 C and 1.8 V, at
+tt, ss and ff and both supplies (offset_low and offset_high of the clean-clone `make test` of commit cc947cb on 2026-12-20). The dashed lines are the limits.
+
+![Threshold against trim code](plots/threshold_vs_code.png)
+
+Decision threshold (I_P - I_N at the trip point) against the preset trim code at tt, from
+`make threshold_codes` on the circuits of commit 6e0e7d2 with every block as a schematic. The crosses are the real-number
+model at codes -8, 0 and +8 from the model bench of the clean-clone `make test` of commit cc947cb on 2026-12-20. The slopes are the LSBs, 6.1 nA and 67 nA.
+
+![Clamp loop gain and phase](plots/clamp_loops.png)
+
+Loop gain and phase of clamp P with the column load at the bottom and the top of each range, at tt
+(loop_low and loop_high of the clean-clone `make test` of commit cc947cb on 2026-12-20, schematics). The
+phase margin is 180 deg plus the phase where the gain crosses 0 dB, and the rows hold the worst of both
+clamps at three currents.
+
+![Column voltage against current](plots/column_vs_current.png)
+
+Static column voltage against the column's current at tt, ss and ff (`make column_curve` on
+the circuits of commit 6e0e7d2, schematics). It moves by at most 0.6 mV in the low range and 2.6 mV in the high range. The
+column rows measure more (table above), because they include what the column moves within an
+integration window after a step of current at reset.
+
+| Mirror | Integrator | Latch |
+|---|---|---|
+| ![mirror](plots/boas_mirror.png) | ![integrator](plots/boas_integrator.png) | ![latch](plots/boas_latch.png) |
+
+The three drawn blocks as `make layout` writes them. The mirror's pairs are in common centroid with
+dummies and a guard ring, the integrator's two capacitors sit side by side with the switches on the axis
+between them, and the latch is mirror-symmetric with its input pair split ABBA.
+
+## Model
+
+model/boas_channel.sv models the channel in real numbers around the real sequencer, for array-level
+simulation. Its parameters come from block runs at the corner, and at tt its decision threshold agrees
+with the transistors within 0.77 nA at codes -8, 0 and +8 (limit 3 nA). The README lists which
+block run gives which parameter. On 200 dies drawn from the untrimmed sigma (`make model_dies`), every die
+trimmed within the span, kept its residual offset within 11.5 nA in the low range and
+115 nA in the high range at every corner of temperature and supply, and made no wrong
+decision on 3% of full scale over the common-mode range. The model has no memory between conversions
+and no noise, so it does not replace the transistor benches for history effects.
+
 ## Application
 
 ### Finding and holding the trim codes
 
 The codes are found once, at power-up at 27 C and 1.8 V, by a binary search in each range that the
 array controller runs through the pins. The array programs both columns of the pair to mid-scale, with
-I_N three codes of the column DAC above mid-scale and I_P three below, so that I_N exceeds I_P by 3 nA in
-the low range (30 nA in the high range). Starting at code 0, each valid decision halves the span of
+I_N 1.5 nA above it and I_P 1.5 nA below (15 nA each in the high range), so that I_N exceeds I_P by half
+an LSB. Starting at code 0, each valid decision halves the span of
 codes from -15 to +15: DOUT = 1 (the channel still sees I_P larger) moves the code up, DOUT = 0 moves it
 down, and after five valid decisions the lowest code that gives DOUT = 0 is kept. That code leaves the
-threshold between -3.0 and +3.1 nA in the low range and between -30 and +37 nA in the high range at the
-trim condition, half an LSB either side of zero. A code is applied at the next conversion start, so each
+threshold between -3.0 and +3.1 nA in the low range and between -30 and +36 nA in the high range at the
+trim condition, about half an LSB either side of zero. A code is applied at the next conversion start, so each
 step of the search takes two conversions if the controller waits for the result of its own code: 10 us
 in the low range and 1 us in the high range, after the first valid conversion.
 
@@ -124,8 +228,10 @@ The specification plans a bank of sixteen channels that share one bias. In BOAS 
 DAC and mirror references, the catch references and the VRST buffer. A bank would keep one bias block
 and run its lines to the sixteen channels, while every clamp, pedestal, mirror, DAC, integrator, catch
 and latch stays in its channel, so each channel's mismatch and its trim codes remain its own. The lines
-carry no signal current, only gate capacitance, so each channel adds about 10 fF a line and a few hundred
-femtofarads in all. VRST is different, because every reset returns charge to it: up to 0.5 pC from one
+carry no signal current, only the gates of the channels' devices. The low pedestal line carries the most
+(four W=6.25 L=17 units a clamp, two clamps a channel), but it never switches, so sixteen times its load
+slows only the power-up. The high pedestal and tail lines switch with RANGE, so the settling after a
+RANGE change, and with it the 2 us mask, must be simulated again with sixteen channels on them. VRST is different, because every reset returns charge to it: up to 0.5 pC from one
 channel after a full-scale conversion, so sixteen channels that reset together would move the 32 pF of
 decoupling by up to 250 mV. A shared VRST therefore needs its decoupling and its buffer scaled with the
 number of channels, or each channel keeps its own buffer. RANGE switches the bias, so a bank shares one
