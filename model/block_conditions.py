@@ -6,14 +6,13 @@ same deck runs at each condition from a copy of signoff's header with its temper
 so every condition sees the same mismatch draw.
 """
 
-import os
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import parameters  # noqa: E402
-from decks import SPICEINIT, fail, simulate  # noqa: E402
+from decks import fail, signoff_run, simulate  # noqa: E402
 
 # (temperature, supply), the trim condition first
 CONDITIONS = ((27, 1.8), (0, 1.62), (0, 1.98), (70, 1.62), (70, 1.98))
@@ -29,13 +28,7 @@ def condition_header(text, temperature, supply):
 
 
 def main():
-    try:
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        fail(f"{missing} is not set; run this bench through signoff")
-    (work / ".spiceinit").write_text(SPICEINIT)
+    work, header, netlist = signoff_run()
 
     for temperature, supply in CONDITIONS:
         label = f"t{temperature}_v{int(round(supply * 100))}"

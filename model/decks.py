@@ -61,3 +61,30 @@ def simulate(name, deck_file, header, netlist, work):
     return text
 
 
+
+
+def signoff_run():
+    """The run folder, header and netlist that signoff hands a command bench, with signoff's ngspice init."""
+    try:
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        fail(f"{missing} is not set; run this bench through signoff")
+    (work / ".spiceinit").write_text(SPICEINIT)
+    return work, header, netlist
+
+
+def icarus(name, testbench, work, plusargs):
+    """A model testbench in Icarus with the sequencer and the model; its output, or a failure."""
+    binary = (work / f"{name}.vvp").resolve()
+    sources = [ROOT / "rtl/boas_seq.sv", ROOT / "model/boas_channel.sv", ROOT / testbench]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary)]
+                           + [str(source) for source in sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        fail(f"iverilog failed on {testbench}:\n{build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=work)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FAIL" in run.stdout:
+        fail(f"{testbench} failed, see {work / (name + '.log')}")
+    return run.stdout

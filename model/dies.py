@@ -10,13 +10,12 @@ and follows the block samples' offset from condition to condition by a fitted fa
 import pathlib
 import random
 import statistics
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import parameters  # noqa: E402
 from block_conditions import CONDITIONS  # noqa: E402
-from decks import ROOT, fail  # noqa: E402
+from decks import fail, icarus  # noqa: E402
 
 DIES = 200
 SEED = 2026
@@ -82,20 +81,6 @@ def die_table(samples):
     return "\n".join(lines) + "\n", factors
 
 
-def run(table_path, work):
-    binary = work / "dies.vvp"
-    sources = [ROOT / "rtl/boas_seq.sv", ROOT / "model/boas_channel.sv", ROOT / "model/tb_dies.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary)]
-                           + [str(source) for source in sources], capture_output=True, text=True)
-    if build.returncode != 0:
-        fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+table={table_path}"], capture_output=True, text=True)
-    (work / "dies.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FAIL" in result.stdout:
-        fail(f"model dies failed, see {work / 'dies.log'}")
-    return result.stdout
-
-
 def summary(output):
     records = []
     for line in output.splitlines():
@@ -114,13 +99,13 @@ def summary(output):
 def main():
     if len(sys.argv) != 3:
         fail("usage: dies.py RUN_FOLDER WORK_FOLDER")
-    work = pathlib.Path(sys.argv[2])
+    work = pathlib.Path(sys.argv[2]).resolve()
     work.mkdir(parents=True, exist_ok=True)
     samples = read_samples(sys.argv[1])
     table, factors = die_table(samples)
     table_path = work / "dies.txt"
     table_path.write_text(table)
-    records = summary(run(table_path, work))
+    records = summary(icarus("dies", "model/tb_dies.sv", work, [f"+table={table_path}"]))
 
     print(f"{DIES} dies, seed {SEED}, block figures from {len(samples)} mismatch samples in turn")
     for scale in ("low", "high"):

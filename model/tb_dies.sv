@@ -7,32 +7,7 @@ module tb_dies;
     // 3% of full scale is 120 column codes, split across the two columns
     localparam int HALF_CASE = 60;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       range_in = 1'b0;
-    logic [4:0] trim_lo = 5'b10000;
-    logic [4:0] trim_hi = 5'b10000;
-    real        col_p = 510e-9;
-    real        col_n = 510e-9;
-    real        code_amps = 0.25e-9;
-    logic       dout, valid, load;
-
-    boas_channel channel (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .range_in(range_in),
-        .trim_lo (trim_lo),
-        .trim_hi (trim_hi),
-        .col_p   (col_p),
-        .col_n   (col_n),
-        .dout    (dout),
-        .valid   (valid),
-        .load    (load)
-    );
-
-    always #5 clk = ~clk;
-
-    `include "searches.svh"
+    `include "channel_bench.svh"
 
     // one die's figures at each condition
     real gain_error[CONDITIONS][2], offset[CONDITIONS][2], lsb[CONDITIONS][2], trim_zero[CONDITIONS][2];

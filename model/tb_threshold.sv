@@ -3,33 +3,7 @@
 
 module tb_threshold;
 
-    // column codes of 0.25 nA, as in the transistor benches
-    real code_amps = 0.25e-9;
-
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [4:0] trim_lo = 5'b10000;
-    logic [4:0] trim_hi = 5'b10000;
-    real        col_p = 510e-9;
-    real        col_n = 510e-9;
-    logic       dout, valid, load;
-
-    boas_channel channel (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .range_in(1'b0),
-        .trim_lo (trim_lo),
-        .trim_hi (trim_hi),
-        .col_p   (col_p),
-        .col_n   (col_n),
-        .dout    (dout),
-        .valid   (valid),
-        .load    (load)
-    );
-
-    always #5 clk = ~clk;
-
-    `include "searches.svh"
+    `include "channel_bench.svh"
 
     // every figure must come from the block runs
     string names[] = '{"gain_error_low", "offset_low", "lsb_low", "trim_zero_low", "c_int", "v_reset",
@@ -41,7 +15,6 @@ module tb_threshold;
     real   result;
 
     initial begin
-
         foreach (names[index])
             if (!$test$plusargs({names[index], "="})) begin
                 $display("FAIL: no plusarg %s", names[index]);

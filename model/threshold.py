@@ -6,14 +6,12 @@ each find the threshold. Every deck includes the corner's header and netlist tha
 the drawn blocks are their extracted netlists, as in the channel benches.
 """
 
-import os
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import parameters  # noqa: E402
-from decks import ROOT, SPICEINIT, fail, simulate  # noqa: E402
+from decks import fail, icarus, signoff_run, simulate  # noqa: E402
 
 CODES = (-8, 0, 8)
 
@@ -30,30 +28,14 @@ DECKS = {
 
 
 def run_model(values, work):
-    binary = work / "model_threshold.vvp"
-    sources = [ROOT / "rtl/boas_seq.sv", ROOT / "model/boas_channel.sv", ROOT / "model/tb_threshold.sv"]
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(binary)]
-    build = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
-    if build.returncode != 0:
-        fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
     plusargs = [f"+{name}={value:.9g}" for name, value in sorted(values.items())]
-    run = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=work)
-    (work / "model_threshold.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FAIL" in run.stdout:
-        fail(f"model bench failed:\n{run.stdout}{run.stderr}")
-    found = parameters.figures(run.stdout, "model")
+    found = parameters.figures(icarus("model_threshold", "model/tb_threshold.sv", work, plusargs), "model")
     names = {-8: "model_code_m8_na", 0: "model_code_0_na", 8: "model_code_p8_na"}
     return {code: parameters.need(found, names[code], "model") for code in CODES}
 
 
 def main():
-    try:
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        fail(f"{missing} is not set; run this bench through signoff")
-    (work / ".spiceinit").write_text(SPICEINIT)
+    work, header, netlist = signoff_run()
 
     logs = {name: simulate(name, deck, header, netlist, work) for name, deck in DECKS.items()}
 

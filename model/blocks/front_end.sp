@@ -1,22 +1,7 @@
 BOAS front end for the channel model: clamps with their pedestals and the subtracting mirror
 * The columns are fed by ideal sources and X is held at the reset level, so the current into X is
 * what the integrator would take: I_N - I_P*(1 + gain error) plus the front end's own offset.
-VDD VDD 0 {vdd}
-IBIAS VDD IBIAS 1u
-VRANGE RANGE 0 0
-VREFS VREFS 0 0.8
-RVREF VREFS VREF 500
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
-
-* column currents
-IP VDD COLP 510n
-IN VDD COLN 510n
-XCLP VDD 0 COLP COLP D VREF VBTAIL VBPEDL VBPEDH boas_clamp
-XCLN VDD 0 COLN COLN X VREF VBTAIL VBPEDL VBPEDH boas_clamp
-XMIR VDD 0 D X RANGE IBIAS VBP boas_mirror
-
-* X at the integrator's reset level, the current into it measured
-VX X 0 0.45
+.include bench/lib/front_end.sp
 
 .control
 op

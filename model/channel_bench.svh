@@ -1,7 +1,32 @@
-// Conversions and searches on the channel model, included in a testbench module that declares col_p,
-// col_n, trim_lo, trim_hi, dout, valid, load and code_amps (the current of one column code).
+// The channel model with its 100 MHz clock, and conversions and searches on it, included in a testbench
+// module. code_amps is the current of one column code.
 
 localparam int MID = 2040;
+
+logic       clk = 1'b0;
+logic       rst_n = 1'b0;
+logic       range_in = 1'b0;
+logic [4:0] trim_lo = 5'b10000;
+logic [4:0] trim_hi = 5'b10000;
+real        col_p = MID * 0.25e-9;
+real        col_n = MID * 0.25e-9;
+real        code_amps = 0.25e-9;
+logic       dout, valid, load;
+
+boas_channel channel (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .range_in(range_in),
+    .trim_lo (trim_lo),
+    .trim_hi (trim_hi),
+    .col_p   (col_p),
+    .col_n   (col_n),
+    .dout    (dout),
+    .valid   (valid),
+    .load    (load)
+);
+
+always #5 clk = ~clk;
 
 // Currents set at one LOAD edge belong to the conversion that starts there, whose result is read at the
 // next edge.
