@@ -56,3 +56,16 @@ the block samples' own offsets, by a least-squares factor (0.85 to 1.12 in the l
 model/tb_dies.sv then runs each die as a product would be: the power-up trim search in the low range
 at 27 C and 1.8 V, the threshold search and 20 sign cases of 3% of full scale over the common-mode range
 at each condition, then a range change and the same in the high range.
+
+## Problems on the way
+
+- The first model integrated on the drawn 1.00 pF. The integration deck measured 1.44 pF on X at tt,
+  because the latch input, the catch, the drains and the wire add to it, so c_int is now that block
+  run's figure. At the codes of the bench this moved the model's threshold by under 0.1 nA, since the
+  latch offset and the reset step are small, but it sets how fast an overload reaches the catches.
+- In the trim DAC deck a `foreach range low high` loop switched the range with `if $range eq high`,
+  which ngspice never found true, so the high range printed the low range's currents and the same LSB.
+  The loop now runs over 0 and 1 and compares numbers.
+- The first planted-fault run of the model bench ended without a figure, because the bench stimulus was
+  being rebuilt at the time and the channel's searches never finished. On the finished stimulus the
+  fault gives 10.1 nA (clean-clone run of cc947cb).
