@@ -20,7 +20,8 @@ package stim_pkg;
         COLUMN_CASES     = 4'd7,
         POWER_CASES      = 4'd8,
         RANGE_LOW        = 4'd9,
-        RANGE_HIGH       = 4'd10
+        RANGE_HIGH       = 4'd10,
+        RUN_CASES        = 4'd11
     } step_t;
 
     // one conversion: the column currents and, for a judged case, the decision it must give

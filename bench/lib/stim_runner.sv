@@ -52,9 +52,10 @@ module stim_runner #(
     logic [3:0] chosen [16];
     int         chosen_count = 0;
 
+    // The sign-case input also selects the run cases, so the run decks select their list as the sign decks do.
     function automatic bit named(input logic [3:0] step);
         return step == TRIM_SEARCH && trim_search || step == THRESHOLD_SEARCH && threshold_search
-               || step == SIGN_CASES && sign_cases;
+               || (step == SIGN_CASES || step == RUN_CASES) && sign_cases;
     endfunction
 
     task automatic choose_steps();
@@ -117,6 +118,7 @@ module stim_runner #(
             OVERLOAD_CASES: return stim_function_cases::OVERLOAD_LENGTH;
             TWO_CASES:      return stim_function_cases::TWO_LENGTH;
             COLUMN_CASES:   return stim_column_cases::LENGTH;
+            RUN_CASES:      return stim_run_cases::LENGTH;
             default:        return stim_power_cases::LENGTH;
         endcase
     endfunction
@@ -128,6 +130,7 @@ module stim_runner #(
             OVERLOAD_CASES: return stim_function_cases::overload(number);
             TWO_CASES:      return stim_function_cases::two(number);
             COLUMN_CASES:   return stim_column_cases::entry(number);
+            RUN_CASES:      return stim_run_cases::entry(number);
             default:        return stim_power_cases::entry(number);
         endcase
     endfunction
@@ -281,7 +284,7 @@ module stim_runner #(
                 case (chosen[index])
                     TRIM_SEARCH:      trim_step();
                     THRESHOLD_SEARCH: threshold_step();
-                    SIGN_CASES, SIX_CASES, OVERLOAD_CASES, TWO_CASES, COLUMN_CASES, POWER_CASES:
+                    SIGN_CASES, SIX_CASES, OVERLOAD_CASES, TWO_CASES, COLUMN_CASES, POWER_CASES, RUN_CASES:
                                       list_step(chosen[index]);
                     RANGE_LOW:        range_step(1'b0);
                     RANGE_HIGH:       range_step(1'b1);

@@ -33,12 +33,12 @@ module tb_stim;
     wire         valid_seen = valid && !valid_low && !drop_valid && !(valid_low_after_range && range_moved);
 
     // every bench's stimulus, as d_cosim runs it; the scenario picks the one that sees and drives the channel
-    typedef enum int {OFFSET, SIGN, FUNCTION, COLUMN, POWER, UNKNOWN_STEP} bench_t;
+    typedef enum int {OFFSET, SIGN, FUNCTION, COLUMN, POWER, RUN, UNKNOWN_STEP} bench_t;
     bench_t      bench = OFFSET;
     wire  [12:0] inputs = {clk, load_seen, dout_seen, valid_seen, trim_search, threshold_search, sign_cases, rsel, preset};
-    wire  [31:0] outputs_a [6];
-    wire  [31:0] outputs_b [6];
-    wire  [24:0] outputs_c [6];
+    wire  [31:0] outputs_a [7];
+    wire  [31:0] outputs_b [7];
+    wire  [24:0] outputs_c [7];
 
     stim_offset offset_stim (.inputs(bench == OFFSET ? inputs : '0), .outputs_a(outputs_a[OFFSET]),
         .outputs_b(outputs_b[OFFSET]), .outputs_c(outputs_c[OFFSET]));
@@ -50,6 +50,8 @@ module tb_stim;
         .outputs_b(outputs_b[COLUMN]), .outputs_c(outputs_c[COLUMN]));
     stim_power power_stim (.inputs(bench == POWER ? inputs : '0), .outputs_a(outputs_a[POWER]),
         .outputs_b(outputs_b[POWER]), .outputs_c(outputs_c[POWER]));
+    stim_run run_stim (.inputs(bench == RUN ? inputs : '0), .outputs_a(outputs_a[RUN]),
+        .outputs_b(outputs_b[RUN]), .outputs_c(outputs_c[RUN]));
     // a step code that no part knows
     stim_runner #(.STEPS(4'd15)) unknown_stim (.inputs(bench == UNKNOWN_STEP ? inputs : '0),
         .outputs_a(outputs_a[UNKNOWN_STEP]), .outputs_b(outputs_b[UNKNOWN_STEP]), .outputs_c(outputs_c[UNKNOWN_STEP]));
@@ -71,6 +73,7 @@ module tb_stim;
     int  scale_mismatch = 0;
     int  flips[$];
     int  drops[$];
+    logic [31:0] flipped[$];
 
     always @(posedge latch) begin
         conversion++;
@@ -80,27 +83,38 @@ module tb_stim;
         difference = current_p - current_n + (range_q ? offset_high_na : offset_low_na) + (trim_q[4] ? -trim_na : trim_na);
         #0.5 cmp = difference > 0.0;
         if (scale_high != range_q) scale_mismatch++;
-        foreach (flips[i]) if (flips[i] == conversion) cmp = ~cmp;
+        foreach (flips[i]) if (flips[i] == conversion) begin
+            cmp = ~cmp;
+            flipped.push_back({code_p, code_n});
+        end
         drop_valid = 1'b0;
         foreach (drops[i]) if (drops[i] == conversion) drop_valid = 1'b1;
     end
 
     // records
-    int          load_rises = 0, first_valid_rise = -1, done_rise = -1;
+    int          load_rises = 0, first_valid_rise = -1, first_valid_conversion = -1, done_rise = -1;
     int          clk_count = 0, last_load_clk = 0;
     int          range_edges = 0, range_edge_offsets[$];
     logic [31:0] applied[$];
 
     always @(posedge clk) clk_count++;
 
-    realtime done_time = -1;
-    always @(posedge res_done) done_time = $realtime;
+    // the decks stop 10 ns after RES_DONE rises, and decisions go on counting after it
+    realtime    done_time = -1;
+    logic [9:0] decisions_at_done = '0;
+    always @(posedge res_done) begin
+        done_time = $realtime;
+        #1 decisions_at_done = res_decisions;
+    end
 
     always @(posedge load) begin
         load_rises++;
         last_load_clk = clk_count;
         #1;
-        if (valid_seen && first_valid_rise < 0) first_valid_rise = load_rises;
+        if (valid_seen && first_valid_rise < 0) begin
+            first_valid_rise       = load_rises;
+            first_valid_conversion = conversion;
+        end
         if (res_done && done_rise < 0) done_rise = load_rises;
         applied.push_back({code_p, code_n});
     end
@@ -132,6 +146,64 @@ module tb_stim;
 
     task automatic run(input real time_us);
         #(time_us * 1000.0);
+    endtask
+
+    // A list starts at the first valid decision, so entry k is the (k + 1)th conversion after it.
+    task automatic flip_entry(input int entry);
+        wait (first_valid_conversion >= 0);
+        flips.push_back(first_valid_conversion + 1 + entry);
+    endtask
+
+    // run cases as known answers: 200 with I_N larger, six 3% cases, 200 with I_P larger, six more
+    function automatic logic [31:0] run_currents(input int index);
+        if (index < 200) return {16'd80, 16'd4000};
+        if (index >= 206 && index < 406) return {16'd4000, 16'd80};
+        case (index)
+            200:     return {16'd3880, 16'd4000};
+            201:     return {16'd4000, 16'd3880};
+            202:     return {16'd80, 16'd200};
+            203:     return {16'd200, 16'd80};
+            204:     return {16'd1940, 16'd2060};
+            205:     return {16'd2060, 16'd1940};
+            406:     return {16'd4000, 16'd3880};
+            407:     return {16'd3880, 16'd4000};
+            408:     return {16'd200, 16'd80};
+            409:     return {16'd80, 16'd200};
+            410:     return {16'd2060, 16'd1940};
+            default: return {16'd1940, 16'd2060};
+        endcase
+    endfunction
+
+    task automatic expect_run_order();
+        int          wrong;
+        logic [31:0] got;
+        wrong = 0;
+        check(first_valid_rise > 0 && done_rise - first_valid_rise == 412,
+              $sformatf("done %0d conversions after the first valid, expected 412", done_rise - first_valid_rise));
+        if (first_valid_rise > 0 && applied.size() >= first_valid_rise + 411)
+            for (int i = 0; i < 412; i++) begin
+                got = applied[first_valid_rise - 1 + i];
+                if (got !== run_currents(i)) begin
+                    if (wrong == 0) check(0, $sformatf("run entry %0d applied as %0d, %0d", i, got[31:16], got[15:0]));
+                    wrong++;
+                end
+            end
+        else
+            check(0, "run cases not all applied");
+        check(wrong == 0, $sformatf("%0d run entries out of order", wrong));
+    endtask
+
+    task automatic expect_run_counts();
+        check(res_sign_cases == 12, $sformatf("%0d sign cases, expected 12", res_sign_cases));
+        check(decisions_at_done == 413,
+              $sformatf("%0d decisions at RES_DONE, expected the first valid one and 412 judged", decisions_at_done));
+    endtask
+
+    task automatic expect_one_flip(input logic [31:0] currents);
+        check(res_done === 1'b1, "RES_DONE low");
+        check(res_errors == 1, $sformatf("RES_ERRORS = %0d, expected the 1 injected", res_errors));
+        check(flipped.size() == 1 && flipped[0] == currents,
+              $sformatf("flipped conversion not the one at I_P %0d, I_N %0d", currents[31:16], currents[15:0]));
     endtask
 
     task automatic expect_clean();
@@ -302,6 +374,51 @@ module tb_stim;
             check(res_errors == 0, "errors");
             for (int i = 0; i < 12; i++)
                 check(applied[first_valid_rise - 1 + i] == {16'd2040, 16'd2040}, $sformatf("power conversion %0d", i));
+        end else if (scenario == "run_high_clean") begin
+            // run cases alone: 412 judged conversions, 12 of them sign cases, own sign first
+            bench = RUN; sign_cases = 1; rsel = 1; preset = 5'b10000; offset_high_na = -120.0;
+            run(50); expect_clean(); expect_run_counts(); expect_run_order();
+            check(scale_mismatch == 0, "currents applied with the wrong scale");
+        end else if (scenario == "run_low_clean") begin
+            bench = RUN; sign_cases = 1; rsel = 0; preset = 5'b10000; offset_low_na = 10.0;
+            run(440); expect_clean(); expect_run_counts(); expect_run_order();
+            check(scale_mismatch == 0, "currents applied with the wrong scale");
+        end else if (scenario == "run_trim_alone") begin
+            bench = RUN; trim_search = 1; rsel = 1; offset_high_na = -400.0;
+            run(6); expect_clean();
+            check($signed(res_trim) == -6, $sformatf("trim %0d, expected -6", $signed(res_trim)));
+        end else if (scenario == "run_high_case_flip") begin
+            // the bottom case of the other sign after the run with I_N larger
+            bench = RUN; sign_cases = 1; rsel = 1; preset = 5'b10000;
+            flip_entry(203);
+            run(50); expect_one_flip({16'd200, 16'd80});
+        end else if (scenario == "run_low_case_flip") begin
+            // the last case, middle of the range, after the run with I_P larger
+            bench = RUN; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            flip_entry(411);
+            run(440); expect_one_flip({16'd1940, 16'd2060});
+        end else if (scenario == "run_high_run_flip") begin
+            bench = RUN; sign_cases = 1; rsel = 1; preset = 5'b10000;
+            flip_entry(399);
+            run(50); expect_one_flip({16'd4000, 16'd80});
+        end else if (scenario == "run_low_run_flip") begin
+            bench = RUN; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            flip_entry(100);
+            run(440); expect_one_flip({16'd80, 16'd4000});
+        end else if (scenario == "run_high_offset") begin
+            // an offset of more than 3% of full scale fails the six cases with I_N larger
+            bench = RUN; sign_cases = 1; rsel = 1; preset = 5'b10000; offset_high_na = 310.0;
+            run(50);
+            check(res_done === 1'b1, "RES_DONE low");
+            check(res_errors == 6, $sformatf("RES_ERRORS = %0d, expected the 6 cases with I_N larger", res_errors));
+            expect_run_counts();
+        end else if (scenario == "run_inverted") begin
+            // every judged conversion wrong, more than an 8-bit count holds
+            bench = RUN; sign_cases = 1; rsel = 1; preset = 5'b10000; invert_dout = 1;
+            run(50);
+            check(res_done === 1'b1, "RES_DONE low");
+            check(res_errors == 412, $sformatf("inverted dout gave %0d errors, expected 412", res_errors));
+            expect_run_counts();
         end else if (scenario == "lists") begin
             // known entries of every case list
             check(stim_sign_cases::level(0) == 140 && stim_sign_cases::level(4) == 1829 && stim_sign_cases::level(9) == 3940,
@@ -353,6 +470,38 @@ module tb_stim;
             expect_entry("column", 11, stim_column_cases::entry(11), 4000, 4000, 0);
             expect_entry("power", 0, stim_power_cases::entry(0), 2040, 2040, 0);
             check(stim_column_cases::LENGTH == 12 && stim_power_cases::LENGTH == 12, "column and power list lengths");
+            expect_entry("run", 0, stim_run_cases::entry(0), 80, 4000, 1);
+            expect_entry("run", 199, stim_run_cases::entry(199), 80, 4000, 1);
+            expect_entry("run", 200, stim_run_cases::entry(200), 3880, 4000, 1);
+            expect_entry("run", 201, stim_run_cases::entry(201), 4000, 3880, 1);
+            expect_entry("run", 202, stim_run_cases::entry(202), 80, 200, 1);
+            expect_entry("run", 203, stim_run_cases::entry(203), 200, 80, 1);
+            expect_entry("run", 204, stim_run_cases::entry(204), 1940, 2060, 1);
+            expect_entry("run", 205, stim_run_cases::entry(205), 2060, 1940, 1);
+            expect_entry("run", 206, stim_run_cases::entry(206), 4000, 80, 1);
+            expect_entry("run", 405, stim_run_cases::entry(405), 4000, 80, 1);
+            expect_entry("run", 406, stim_run_cases::entry(406), 4000, 3880, 1);
+            expect_entry("run", 407, stim_run_cases::entry(407), 3880, 4000, 1);
+            expect_entry("run", 408, stim_run_cases::entry(408), 200, 80, 1);
+            expect_entry("run", 409, stim_run_cases::entry(409), 80, 200, 1);
+            expect_entry("run", 410, stim_run_cases::entry(410), 2060, 1940, 1);
+            expect_entry("run", 411, stim_run_cases::entry(411), 1940, 2060, 1);
+            begin
+                int     cases, positive, judged_count;
+                entry_t entry;
+                cases = 0;
+                positive = 0;
+                judged_count = 0;
+                for (int i = 0; i < stim_run_cases::LENGTH; i++) begin
+                    entry = stim_run_cases::entry(i);
+                    cases += entry.sign_case;
+                    positive += entry.sign_case && entry.expect_p;
+                    judged_count += entry.judged;
+                end
+                check(stim_run_cases::LENGTH == 412 && judged_count == 412 && cases == 12 && positive == 6,
+                      $sformatf("run list: %0d entries, %0d judged, %0d cases, %0d positive", stim_run_cases::LENGTH,
+                                judged_count, cases, positive));
+            end
         end else if (scenario == "watchdog") begin
             // limits of the mask plus three conversions, VALID low and then high to pass
             stim_watchdog::state_t w;

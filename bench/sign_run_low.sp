@@ -1,0 +1,16 @@
+BOAS low-range sign at 3% of full scale after runs of 200 full-scale conversions of each sign, 1 MS/s
+.include ip/boas_core.spice
+.include bench/lib/column.sp
+.include bench/lib/channel.sp
+.include bench/lib/stim.sp
+.include bench/lib/rig.sp
+.include bench/lib/sources.sp
+.control
+set t_step = 10n
+set rsel_v = 0
+set t_trim = 16u
+set t_run = 520u
+.endc
+.include bench/lib/trim_search.sp
+.include bench/lib/run_cases.sp
+.end
