@@ -120,8 +120,9 @@ column_curve:
 plots: layout
 	python3 doc/plots/make_plots.py build doc/plots
 
-# the shortest bench of each block, and the clamp loops, once at each crossed corner
-CROSSED_BENCHES := clamp_tail loop_low loop_high mirror_tau trimdac_settle integrator_reset_high catch_levels \
+# the shortest bench of each block, the clamp loops and the VRST buffer, once at each crossed corner
+CROSSED_BENCHES := clamp_tail loop_low loop_high mirror_tau trimdac_settle integrator_reset_high integrator_run_low \
+	integrator_run_high vrst_loop catch_levels \
 	latch_decision
 
 crossed_corners:

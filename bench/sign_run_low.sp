@@ -10,6 +10,8 @@ set t_step = 10n
 set rsel_v = 0
 set t_trim = 16u
 set t_run = 520u
+* inside a reset of the mid-scale wait, the one that ends at 1.53 us
+set t_idle_from = 1.4u
 .endc
 .include bench/lib/trim_search.sp
 .include bench/lib/run_cases.sp

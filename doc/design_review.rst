@@ -2,10 +2,11 @@ BOAS design review
 ==================
 
 Before design work started the architecture was read against the specification case by case (rows
-R1 to R8 and 1 to 3). The first circuit was then read as netlists and waveforms and tried from a
-clean clone (rows C1 to C9), and the revised architecture was read once more (rows P1 to P6). Each
-row below is a failing case, what was changed, and the bench or run that covers it now, with what
-its last run gave. The runs are named in the README's table of results.
+R1 to R8 and 1 to 3), and row 4 came from a long run of one sign on the finished circuit. The first
+circuit was then read as netlists and waveforms and tried from a clean clone (rows C1 to C9), and the
+revised architecture was read once more (rows P1 to P6). Each row below is a failing case, what
+was changed, and the bench or run that covers it now, with what its last run gave. The runs are
+named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +84,9 @@ its last run gave. The runs are named in the README's table of results.
      - After a 9.8 uA N > P conversion, X and Y share to about 0.71 V and a class-A VRST replica
        brings them back only to 0.57 V in 30 ns, so MN2 sinks 17 nA extra.
      - major
-     - Catches bound the excursion, S_EQ zeroes X - Y, VRST is a symmetrical OTA buffer that
-       sinks and sources, with 32 pF of MIM decoupling, and the cascoded mirror makes MN2
-       insensitive to the common mode left over.
+     - Catches bound the excursion, S_EQ zeroes X - Y, VRST is a symmetrical OTA buffer with a
+       class-AB output and 40 pF of MIM decoupling, and the cascoded mirror makes MN2 insensitive
+       to the common mode left over.
      - sign_high, both histories: no wrong decision at tt, ss and ff without mismatch
    * - 1
      - No pin tells the array when RST starts, so benches that watch the internal RST pass while a
@@ -114,6 +115,12 @@ its last run gave. The runs are named in the README's table of results.
      - function at typical; make first_valid_after_range (the function sequence at ss on three
        mismatch samples): recorded in the README. A release with RANGE high is now masked as a range
        change (design note "VALID after a reset release in the high range"), checked by tb_seq
+   * - 4
+     - 200 full-scale high-range conversions of one sign left VRST at 0.11 or 1.03 V, and 3% cases
+       failed.
+     - critical
+     - Class-AB VRST buffer, 40 pF of decoupling.
+     - sign_run_high, sign_run_low, integrator_run rows, vrst_loop: met
    * - C1
      - With mismatch on, each bench column's sixteen cells followed a replica within 5 to 15%, so two
        columns commanded to 5.1 uA differed by 0.5 to 1.25 uA, beyond the trim span. The offset rows
@@ -149,7 +156,7 @@ its last run gave. The runs are named in the README's table of results.
        inputs after a full-scale conversion was +6.4 and -1.9 mV in the high range, and VRST moved
        by 77 mV.
      - major
-     - The clamp fix of C3, VRST decoupling of 32 pF, and the reset checked at its end (design note
+     - The clamp fix of C3, VRST decoupling of 40 pF, and the reset checked at its end (design note
        "Reset of X, Y and VRST").
      - integrator_reset rows in blocks.toml (X - Y below 0.1 mV, VRST within 20 mV): met; X - Y at
        the strobe for equal inputs is printed by column_low and column_high at every corner

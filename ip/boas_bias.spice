@@ -1,7 +1,7 @@
 * BOAS bias: unit references, pedestal and tail gate lines, RANGE switching, VRST, catch references
 * Ratios are numbers of one unit device, each its own instance so that each takes its own mismatch
 * draw. sky130 bins narrow and wide devices apart, so W ratios between different widths do not hold.
-.subckt boas_bias VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL
+.subckt boas_bias VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST_SENSE VREF VGH VGL
 
 * range logic
 XRI1 RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -59,34 +59,54 @@ XRD15 VDIV14 VDIV15 VSS sky130_fd_pr__res_high_po_0p35 l=125
 XRD16 VDIV15 VSS VSS sky130_fd_pr__res_high_po_0p35 l=125
 XCR VREFR VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* VRST buffer, symmetrical OTA in unity gain, so it sinks and sources the reset current
+* VRST buffer, symmetrical OTA in unity gain with a class-AB output
 * tail 0.25 uA always, 1 uA more in the high range
+* The loads carry the common-mode current only, and the difference flows through the resistors, so a
+* small error swings BDR and BDO apart by up to a few hundred millivolts. The output units run in weak
+* inversion and their current grows exponentially with that swing, so the peak output current is not
+* tied to the quiescent 4x.
 XBT1 BTAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBT2 BTH VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBT3 BTAIL RANGEB BTH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBIR BDR VREFR BTAIL BTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBIO BDO VRST BTAIL BTAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBDR BDR BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBDO BDO BDO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output sink, 4x the reference side
-XBSKA VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSKB VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSKC VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSKD VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* output source through a PMOS mirror, 4x the other side
-XBMN BPM BDO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBMP BPM BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSRA VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSRB VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSRC VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBSRD VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* decoupling, 32 pF in four plates
-* A reset after a full-scale conversion returns up to 0.5 pC to VRST within 100 ns, far more than the
-* buffer's few microamps can carry away, so the plates hold VRST within 15 mV of its idle value.
+XBIR BDR VREFR BTAIL BTAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58    ; weak inversion, most gm for the tail
+* The sense input has a pin of its own, tied to VRST in the core, so that a bench can open the loop.
+XBIO BDO VRST_SENSE BTAIL BTAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBDR BDR BCM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBDO BDO BCM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load resistors, 1 MOhm high and 2.5 MOhm low
+* The low range's tail gives 5 times less gm, so it gets the longer resistor. The high range's is limited
+* by the pole at BDR and BDO, which keeps the phase margin above 60 deg with 6 uA of load.
+XBRR BDR BSR VSS sky130_fd_pr__res_high_po_0p35 l=1087
+XBRRL BSR BCM VSS sky130_fd_pr__res_high_po_0p35 l=1630
+XBSWR BSR RANGE BCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBRO BDO BSO VSS sky130_fd_pr__res_high_po_0p35 l=1087
+XBROL BSO BCM VSS sky130_fd_pr__res_high_po_0p35 l=1630
+XBSWO BSO RANGE BCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output sink, 4 units against one load
+* Short units keep the gate capacitance on BDR small.
+XBSKA VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKB VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKC VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSKD VRST BDR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output source through a PMOS mirror, 4 units
+XBMN BPM BDO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBMP BPM BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRA VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRB VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRC VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBSRD VRST BPM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* decoupling, 40 pF in five plates
+* A reset after a full-scale conversion returns up to 0.5 pC within 30 ns, faster than the buffer can
+* answer, so the plates take it as a step of about 12 mV. The buffer returns it before the next reset.
 XCVR1 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 XCVR2 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 XCVR3 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 XCVR4 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
+XCVR5 VRST VSS sky130_fd_pr__cap_mim_m3_1 w=63.25 l=63.25
 
 * catch references
 * Each catch sets its sense gates during RST to these replica gate voltages, see boas_catch.

@@ -1,7 +1,7 @@
 * BOAS core: clamps, subtracting mirror, integrator, catches, latch, trim DAC and bias
 .subckt boas_core VDD VSS COLP COLN VREF IBIAS RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RST LATCH CMP
 
-XBIAS VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD VSS IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 
 * clamps, each senses its own column pin
 XCLP VDD VSS COLP COLP D VREF VBTAIL VBPEDL VBPEDH boas_clamp

@@ -6,7 +6,7 @@ VREFS VREFS 0 0.8
 RVREF VREFS VREF 500
 IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 
 * columns feed the clamps, SPAN from 0.02 to 1 of the range's full scale; D and X sit at the reset level
 VSPAN SPAN 0 0.02

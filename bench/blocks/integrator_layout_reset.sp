@@ -3,11 +3,11 @@ BOAS integrator alone, high-range timing: X - Y at the end of RST after a charge
 VDD VDD 0 {vdd}
 
 * VRST and VREF as the bias delivers them
-* VRST sits behind 10 kOhm, of the order of the buffer's output resistance, and the 32 pF of
+* VRST sits behind 10 kOhm, of the order of the buffer's output resistance, and the 40 pF of
 * decoupling, which takes the charge that each reset returns as in the core.
 VRSTS VRSTS 0 0.45
 RVRST VRSTS VRST 10k
-CVRST VRST 0 32p
+CVRST VRST 0 40p
 VREFS VREFS 0 0.8
 RVREF VREFS VREF 500
 CVREF VREF 0 1p

@@ -9,7 +9,7 @@ RVREF VREFS VREF 500
 CVREF VREF 0 1p
 IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 CWVRST VRST 0 10f
 CWVGH VGH 0 10f
 CWVGL VGL 0 10f

@@ -3,7 +3,7 @@ VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
 VREF VREF 0 0.8
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 
 * D fed by clamp P's cascode, X held by the integrator, the output measured through VX
 * D carries clamp P's cascode drain and its wiring, estimated at 50 fF.

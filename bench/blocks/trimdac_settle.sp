@@ -2,7 +2,7 @@ Trim DAC settling after a RANGE change at code +15 and after a code change from 
 VDD VDD 0 {vdd}
 IBIAS VDD IBIAS 1u
 VREF VREF 0 0.8
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 
 * columns held at VREF by the clamps, currents measured through the sources
 VCOLP COLP 0 0.8

@@ -6,7 +6,7 @@ IBIAS VDD IBIAS 1u
 VRANGE RANGE 0 0
 VREFS VREFS 0 0.8
 RVREF VREFS VREF 500
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 
 * column currents
 IP VDD COLP 510n

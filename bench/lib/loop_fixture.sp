@@ -10,7 +10,7 @@ VRANGE RANGE 0 0
 VCTRLP CTRLP 0 0.02
 VCTRLN CTRLN 0 0.02
 
-XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VREF VGH VGL boas_bias
+XBIAS VDD 0 IBIAS RANGE VBP VBTAIL VBPEDL VBPEDH VRST VRST VREF VGH VGL boas_bias
 XCOLP COLP VCOL CTRLP boas_column
 XCOLN COLN VCOL CTRLN boas_column
 VINJP SENSEP COLP DC 0 AC 0

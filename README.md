@@ -13,7 +13,7 @@ found once for each range at 27 C and 1.8 V and then held from 0 to 70 C and 1.6
  COLP ─┴─[clamp P]──► D ══ cascoded mirror (low / high pair) ══► pulls I_P + I_ped out of X
  COLN ─┴─[clamp N]──► X ◄── pushes I_N + I_ped ── C_INT 1 pF, catch on X (0.3 / 0.65 V)
                       X ══ S_EQ ══ Y ── C_HOLD 1 pF, matched drains, catch on Y
-                      X, Y ── S_R ── VRST (9/16 of VREF, buffered, 32 pF)
+                      X, Y ── S_R ── VRST (9/16 of VREF, class-AB buffer, 40 pF)
                       X, Y ──► StrongARM (PMOS input) ── SR latch ──► CMP
  IBIAS ──► bias (OTA tails, pedestals, VRST, catch references, RANGE switching)
  CLK, RST_N, RANGE, TRIM_LO, TRIM_HI ──► boas_seq ──► RST, LATCH, RANGE, TRIM; CMP ──► DOUT, VALID, LOAD

@@ -34,7 +34,7 @@ high range at tt, so the 15 codes of each sign cover 3.8 and 3.9 sigma of the un
  COLP ─┴─[clamp P]──► D ══ cascoded mirror (low / high pair) ══► pulls I_P + I_ped out of X
  COLN ─┴─[clamp N]──► X ◄── pushes I_N + I_ped ── C_INT 1 pF, catch on X (0.3 / 0.65 V)
                       X ══ S_EQ ══ Y ── C_HOLD 1 pF, matched drains, catch on Y
-                      X, Y ── S_R ── VRST (9/16 of VREF, buffered, 32 pF)
+                      X, Y ── S_R ── VRST (9/16 of VREF, class-AB buffer, 40 pF)
                       X, Y ──► StrongARM (PMOS input) ── SR latch ──► CMP
  IBIAS ──► bias (OTA tails, pedestals, VRST, catch references, RANGE switching)
  CLK, RST_N, RANGE, TRIM_LO, TRIM_HI ──► boas_seq ──► RST, LATCH, RANGE, TRIM; CMP ──► DOUT, VALID, LOAD
@@ -232,8 +232,8 @@ carry no signal current, only the gates of the channels' devices. The low pedest
 (four W=6.25 L=17 units a clamp, two clamps a channel), but it never switches, so sixteen times its load
 slows only the power-up. The high pedestal and tail lines switch with RANGE, so the settling after a
 RANGE change, and with it the 2 us mask, must be simulated again with sixteen channels on them. VRST is different, because every reset returns charge to it: up to 0.5 pC from one
-channel after a full-scale conversion, so sixteen channels that reset together would move the 32 pF of
-decoupling by up to 250 mV. A shared VRST therefore needs its decoupling and its buffer scaled with the
+channel after a full-scale conversion, so sixteen channels that reset together would move the 40 pF of
+decoupling by up to 200 mV. A shared VRST therefore needs its decoupling and its buffer scaled with the
 number of channels, or each channel keeps its own buffer. RANGE switches the bias, so a bank shares one
 range. None of this is simulated yet: every figure in this datasheet is for one channel with its own
 bias.

@@ -86,7 +86,7 @@ on a coupling that X does not have.
 
 The row's bench, bench/blocks/integrator_layout_reset.sp, runs the integrator alone with the
 high-range timing. RST comes through the sequencer's 1 kOhm with 0.2 ns edges, VRST sits behind
-10 kOhm with 32 pF, and X carries the two cascodes that sit on it in the core, fed by column currents.
+10 kOhm with 40 pF, and X carries the two cascodes that sit on it in the core, fed by column currents.
 Five conversions run, equal, 3 uA more into X, equal, 3 uA more out of X, and equal, which moves X by
 about 0.2 V either way. The bench judges |X - Y| 1 ns after RST falls at the ends of the two resets
 that follow a charged conversion, with the integrator reset check. It prints no figure if X has not
@@ -122,9 +122,9 @@ of that configuration in which boas_integrator has its layout key.
 | X - Y after RST, low range | ss | 0.010 mV | 0.017 mV |
 | X - Y after RST, low range | ff | 0.012 mV | 0.023 mV |
 | X - Y after RST, high range | tt | 0.023 mV | 0.032 mV |
-| X - Y after RST, high range | ss | 0.023 mV | 0.030 mV |
+| X - Y after RST, high range | ss | 0.021 mV | 0.029 mV |
 | X - Y after RST, high range | ff | 0.026 mV | 0.037 mV |
-| VRST error, high range | tt | 14.2 mV | 14.4 mV |
+| VRST error, high range | tt | 6.8 mV | 6.9 mV |
 
 ## Plate capacitance that the extraction counts twice
 

@@ -3,8 +3,8 @@
 The channel benches start every transient from a DC operating point, computed with RST held high.
 At ss and 27 C the solver found a second solution there: X at 1.50 V, Y at 1.06 V and VRST at
 1.02 V. At those levels the nfet reset switches are off, clamp N's cascode has its drain above its
-column and passes the column current the wrong way, and the VRST buffer, which can sink four times
-its 0.25 uA tail in the low range, drags 32 pF down at about 0.05 V/us. In a transient from that
+column and passes the column current the wrong way, and the first VRST buffer, which could sink four
+times its 0.25 uA tail in the low range, dragged 32 pF down at about 0.05 V/us. In a transient from that
 state VRST was still at 0.87 V and X - Y at 264 mV after 3.5 us, so the trim search that follows
 ended at code -15 and sign_low and sign_high each got 20 of 40 sign cases wrong at ss
 (`make test` in a clean clone, before the fix).
@@ -20,5 +20,7 @@ its rail with 54 uA through the columns. Both columns now start at VREF as well,
 for that run.
 
 What is not shown: how long the channel takes to recover if something drives X and VRST that high.
-From the one transient above it is several microseconds, set by the buffer's sink current and the
-32 pF of decoupling.
+With the first buffer it took several microseconds, set by its sink current and the 32 pF of
+decoupling. The present buffer's output is class AB (design note "VRST ran away over a run of
+full-scale conversions"), so its sink current is no longer that limit, but no transient from that
+state has been run on it.

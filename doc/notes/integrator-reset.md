@@ -11,22 +11,19 @@ catch window, which is set relative to where X sits when RST ends.
 A full-scale conversion ends with X held by a catch, near 0.6 V or 0.31 V, and Y at VRST. The next
 reset returns about 0.25 pC from X to VRST. The full-scale conversion's own reset adds more, because
 the new column currents arrive at the start of RST and their difference (9.8 uA in the high range)
-flows through S_R into VRST for the whole 30 ns. The VRST buffer can sink or source at most four
-times its tail current, 1 uA in the low range and 5 uA in the high range, so it cannot return that
-charge within one reset. With the first 3.2 pF of decoupling VRST ended the following reset 54 mV
-high in the high range.
+flows through S_R into VRST for the whole 30 ns. Over a run of full-scale conversions of one sign
+that is about 5 uA on average in the high range and 0.5 uA in the low range.
 
-The decoupling is now 32 pF in four MIM plates, which takes the charge as a small step and leaves
-the buffer time to bring VRST back between resets. The buffer's quiescent current is unchanged.
+Two parts take it. The 40 pF of decoupling in five MIM plates takes each reset's charge as a step of
+about 12 mV, because the charge arrives faster than any buffer of this current could follow. The VRST
+buffer then returns it before the next reset. Its output stage is class AB, so a small error drives
+many times its quiescent current (design note "VRST ran away over a run of full-scale conversions"),
+and VRST starts every reset near its idle value whatever came before.
 
-| Decoupling | VRST error, low range (mV) | VRST error, high range (mV) |
-|---|---|---|
-| 3.2 pF (first circuit) | 27.3 | 54.4 |
-| 12.8 pF | 17.6 | 28.6 |
-| 32 pF | 10.2 | 14.2 |
-
-Figures at tt from `signoff sim signoff/blocks.toml integrator_reset_low integrator_reset_high
---corner tt`, with the decoupling plates changed for the first two lines.
+With the first 3.2 pF of decoupling and a class-A buffer, VRST ended the reset after one full-scale
+conversion 54 mV high in the high range. That buffer could sink or source at most four times its
+tail, about what a run of full-scale conversions returns, and such a run drove VRST to between 0.11
+and 1.03 V.
 
 ## Benches
 
@@ -40,14 +37,27 @@ a full-scale one are judged, 1 ns after RST falls, so the release of the switche
 
 | Corner | X - Y low (mV) | X - Y high (mV) | VRST low (mV) | VRST high (mV) |
 |---|---|---|---|---|
-| tt | 0.011 | 0.023 | 10.2 | 14.2 |
-| ss | 0.010 | 0.023 | 11.4 | 14.4 |
-| ff | 0.012 | 0.026 | 9.4 | 14.3 |
+| tt | 0.012 | 0.023 | 4.1 | 6.8 |
+| ss | 0.010 | 0.021 | 4.6 | 6.8 |
+| ff | 0.012 | 0.026 | 5.2 | 7.3 |
 
-At the crossed corners of bench/records.toml the worst case is ss at 0 C with low-capacitance
-passives, where the smaller plates leave VRST 17.2 mV off in the high range and 13.2 mV in the low
-range, and X - Y stays below 0.03 mV (`signoff sim bench/records.toml integrator_reset_low
-integrator_reset_high --corner ss_cold_lowrc,ff_hot_lowvdd_highrc,tt_lowrc,tt_highrc --samples 0`).
+The integrator_run benches use the same fixture with a run of full-scale conversions of each sign,
+200 in the high range and 50 in the low range, each run followed by five equal conversions. They judge
+VRST after every reset, including those that carry the new full-scale difference, and X - Y after the
+resets that end the equal conversions.
+
+| Corner | X - Y low (mV) | X - Y high (mV) | VRST low (mV) | VRST high (mV) |
+|---|---|---|---|---|
+| tt | 0.012 | 0.023 | 12.4 | 13.9 |
+| ss | 0.010 | 0.026 | 11.3 | 12.6 |
+| ff | 0.013 | 0.024 | 15.2 | 17.6 |
+
+Both tables come from `signoff sim signoff/blocks.toml integrator_reset_low integrator_reset_high
+integrator_run_low integrator_run_high --corner tt,ss,ff`.
+
+At the crossed corners of bench/records.toml (`make crossed_corners`) the worst VRST error after
+one full-scale conversion is 8.2 mV, and over the runs 17.6 mV in the high range and 13.9 mV in the low
+range. X - Y stays below 0.031 mV, and the buffer keeps 61.7 degrees of phase margin.
 
 X carries the drains of the mirror's output cascode (nfet_01v8 W=20 L=0.5) and of clamp N's cascode
 (pfet_01v8_lvt W=30 L=0.5, its well on the column). The integrator puts off devices of the same
@@ -56,11 +66,8 @@ VSS and its source at VRST, below its threshold at either end. The pfet copy has
 at VREF, the potential of the column that the original's well sits on, and its gate at VDD. Both
 drains see the same junction bias as the originals, and neither copy conducts.
 
-## What is not covered
+## Runs of one sign
 
-A run of full-scale conversions of one sign returns charge to VRST in every reset. In the high range
-that averages about 5 uA, the most that the buffer can sink, so over many such conversions VRST
-creeps away by tens of millivolts and the decoupling only slows the creep. A scratch transient of
-the same fixture with eleven N full-scale conversions in a row showed it. The benches judge single
-full-scale conversions, as the sign benches apply them. A class-AB VRST buffer, whose peak current is
-not tied to its quiescent current, is the fix that remains.
+The channel benches sign_run_low and sign_run_high run 200 full-scale conversions of each sign and
+then six 3% cases at the top, bottom and middle of the range, so the sign rows also see the state that
+a saturated region of the array leaves. The runs decide right at tt, ss and ff in both ranges.
