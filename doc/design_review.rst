@@ -235,4 +235,4 @@ named in the README's table of results.
        targets, and no own test repeats a signoff run. The trim, threshold and sign transients stop
        when the stimulus reports its search done (ngspice's stop when), so a run no longer simulates
        the margin that a fixed end time kept for the slowest search.
-     - the whole CI in a clean clone, timed: 19 min 35 s on 8 cores for commit dcd37c3 (README)
+     - the whole CI in a clean clone, timed: 27 min 4 s on 8 cores for commit f3f0000 (README)

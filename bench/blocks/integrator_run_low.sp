@@ -38,34 +38,12 @@ let rst_v = v(xfix.rst)/v(vdd)
 let xy_v = v(x) - v(y)
 let vrst_v = v(vrst)
 
-* every reset after the first, whose fall sets the idle value, for VRST
 set t_after = 1n
-.include bench/lib/later_resets.sp
-let vrst_valid = reset_check_valid
-let vrst_run = vrst_worst
-let vrst_resets = reset_falls - 1
-
-* the five equal conversions after each run, for X - Y
-* Conversion k's reset ends at fall k + 1, so the equal ones end at falls run + 2 to run + 6 and
-* 2 run + 7 to 2 run + 11.
-let run = (reset_falls - 11)/2
-let edge = run + 2
-set reset_ends = ( $&edge )
-foreach count 1 2 3 4
-  let edge = edge + 1
-  set reset_ends = ( $reset_ends $&edge )
-end
-let edge = 2*run + 7
-set reset_ends = ( $reset_ends $&edge )
-foreach count 1 2 3 4
-  let edge = edge + 1
-  set reset_ends = ( $reset_ends $&edge )
-end
-.include bench/blocks/integrator_reset_check.sp
-if (vrst_valid gt 0.5) & (reset_check_valid gt 0.5)
+.include bench/blocks/integrator_run_check.sp
+if run_check_valid gt 0.5
   echo "vrst_run_mv = $&vrst_run"
-  echo "xy_run_mv = $&xy_worst"
-  echo "resets_judged = $&vrst_resets"
+  echo "xy_run_mv = $&xy_run"
+  echo "resets_judged = $&resets_judged"
 end
 .endc
 .end

@@ -30,20 +30,22 @@ schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from `make test` in a clean clone of commit cc947cb on 2026-12-20 (the
-whole CI, 23 min 11 s on 8 cores), except where a record names its own run. Every channel bench
+The figures below come from `make test` in a clean clone of commit f3f0000 on 2026-12-21 (the
+whole CI, 27 min 4 s on 8 cores), except where a record names its own run. Every channel bench
 simulates the extracted netlists of the three drawn blocks (mirror, integrator, latch) and the
 schematics of the clamps, the trim DAC, the catches and the bias, with estimated wire loads between
 blocks. signoff reports such a mix as "on the schematic". Offset rows are judged on six fixed-seed
-mismatch samples at each of the four supply and temperature conditions at every corner. The other
+mismatch samples at each of the four supply and temperature conditions at every corner. Devices added
+to the bias in f3f0000 shifted every later mismatch draw, so these samples are not those of earlier
+runs (design note "VRST ran away over a run of full-scale conversions"). The other
 channel rows use nominal devices at the corner's own supply and temperature (tt 1.8 V 27 C, ss
 1.62 V 0 C, ff 1.98 V 70 C), after a trim search at 27 C and 1.8 V for the same process corner.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| offset_low, residual after trim (mismatch) | 15 nA | -9.3 to +10.7 nA | -8.1 to +7.9 nA | -9.6 to +8.3 nA | met |
-| offset_high, residual after trim (mismatch) | 150 nA | -70 to +50 nA | -30 to +80 nA | -45 to +65 nA | met |
-| offset_low_stretch (stretch) | 8 nA | | | | missed, worst +10.7 nA at tt, 70 C, 1.98 V |
+| offset_low, residual after trim (mismatch) | 15 nA | -5.2 to +4.5 nA | -2.5 to +5.2 nA | -3.6 to +6.3 nA | met |
+| offset_high, residual after trim (mismatch) | 150 nA | -45 to +60 nA | -40 to +45 nA | -30 to +35 nA | met |
+| offset_low_stretch (stretch) | 8 nA | | | | met, worst +6.3 nA at ff, 70 C, 1.62 V |
 | sign_low, wrong decisions | 0 | 0 of 40 sign cases (81 valid decisions) | 0 of 40 (81) | 0 of 40 (81) | met |
 | sign_high, wrong decisions | 0 | 0 of 40 sign cases (81 valid decisions) | 0 of 40 (81) | 0 of 40 (81) | met |
 | function, wrong decisions | 0 | 0 of 18 sign cases (64 valid decisions) | | | met |
@@ -51,28 +53,40 @@ channel rows use nominal devices at the corner's own supply and temperature (tt 
 | column_high, column voltage change | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | unmet, pending after three recorded attempts |
 | loop_low, phase margin | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | met |
 | loop_high, phase margin | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | met |
-| power_low | 20 uW | 19.27 uW | | | met |
-| power_high | 110 uW | 97.33 uW | | | met |
+| power_low | 20 uW | 19.30 uW | | | met |
+| power_high | 110 uW | 97.51 uW | | | met |
 | noise_low, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | met |
-| model_threshold, model minus transistors at codes -8, 0, +8 | 3 nA | +0.77 nA | | | met |
+| model_threshold, model minus transistors at codes -8, 0, +8 | 3 nA | +0.68 nA | | | met |
 | logic_bench, failed checks of the sequencer around the model | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow (routed sequencer, 5% derate) | 0 ns | 0.612 ns, 0.605 ns | | | met |
 | flow_setup_fast, flow_hold_fast | 0 ns | 3.476 ns, 0.149 ns | | | met |
 | flow_violations, routed | 0 | 0 | | | met |
+| sign_run_low, wrong decisions after runs of one sign (own row) | 0 | 0 of 12 sign cases (413 valid decisions) | 0 of 12 (413) | 0 of 12 (413) | met |
+| sign_run_high, wrong decisions after runs of one sign (own row) | 0 | 0 of 12 sign cases (413 valid decisions) | 0 of 12 (413) | 0 of 12 (413) | met |
 
 A sign case is one of the judged 3% differences. The sign benches also judge the full-scale
 conversion before each case, and the errors count both, so the worst count would be 80 (function:
-36). Valid decisions are all conversions with VALID high, judged or not.
+36). Valid decisions are all conversions with VALID high, judged or not. The run benches (rows of
+signoff/boas.toml with the project's own limit) apply 200 full-scale conversions with I_N larger, six 3%
+cases at the top, bottom and middle of the range with the run's own sign first, and the same with I_P
+larger, and judge all 412. The worst VRST error 1 ns after a reset over those runs, against its value
+after the mid-scale conversions before them, was 13.7, 13.5 and 14.2 mV in the low range and 14.1, 12.9
+and 18.0 mV in the high range at tt, ss and ff (vrst_reset_mv).
 
-X - Y at the strobe for equal inputs after a full-scale conversion of either sign, printed by the
-column benches (xy_equal_mv): 0.36, 0.54 and 0.10 mV in the low range and 6.4, 4.8 and 8.9 mV in the
-high range at tt, ss and ff. In the high range that is 110 to 210 nA referred to the input, most of it column charge still
-moving when integration starts, the same cause as column_high.
+X - Y at the strobe for equal inputs after a full-scale conversion of either sign, printed by the column
+benches (xy_equal_mv): 0.35, 0.54 and 0.08 mV in the low range and 6.4, 4.9 and 9.0 mV in the high range
+at tt, ss and ff. In the high range that is 110 to 210 nA referred to the input, most of it column
+charge still moving when integration starts, the same cause as column_high.
 
-Block benches (signoff/blocks.toml, the project's own limits, schematics) all pass at tt, ss and ff,
-and their faults are caught. The drawn blocks' configurations end as follows, each with zero DRC
-errors in both decks and an LVS match:
+Block benches (signoff/blocks.toml, the project's own limits, schematics) pass at tt, ss and ff, but
+for one mismatch sample of the trim DAC (below), and their fault is caught. Among them, the
+integrator_run rows hold VRST within 20 mV of its idle value after every reset of runs of 200
+(high range) and 50 (low range) full-scale conversions of each sign: 13.9, 12.6 and 17.6 mV in the high
+range and 12.4, 11.3 and 15.2 mV in the low range at tt, ss and ff. vrst_loop gives the VRST buffer's
+phase margin with its 40 pF, idle and with 6 uA (high) or 0.6 uA (low) drawn either way: 64.3, 60.3 and
+74.2 deg. The drawn blocks' configurations end as follows, each with zero DRC errors in both decks and
+an LVS match:
 
 | Configuration | Row on the extracted block | tt | ss | ff | Verdict |
 |---|---|---|---|---|---|
@@ -80,17 +94,23 @@ errors in both decks and an LVS match:
 | boas_integrator | X - Y 1 ns after RST, at most 0.1 mV | 0.045 mV | 0.030 mV | 0.063 mV | SIGNOFF PASS |
 | boas_latch | decision time at 1 mV, at most 5 ns | 2.55 ns | 4.47 ns | 1.88 ns | SIGNOFF PASS |
 
-Everything unmet is listed in signoff/pending, which `make test` prints: only column_high, after three
-recorded attempts. In that run boas ended SIGNOFF OPEN and the other four configurations SIGNOFF PASS,
-and both of boas's planted faults were caught (a trim DAC bit of half weight by model_threshold, the
-settling mask's weights swapped by logic_bench). Of its 23 min 11 s, the spec checks of boas took
-19 min 42 s and its faults 75 s. Most of the spec time goes to the 144 offset runs, of which a low-range
-run took a median of 36 s and a high-range run 65 s in the clean-clone run of dcd37c3, each on one core
-with all eight busy. The trim, threshold and sign transients stop as soon as the
-stimulus reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns time step was
-too coarse for the high-range sign bench"). The model bench takes about a minute and the flow about two
-on two cores. The channel benches start X, Y, VRST and both columns at their operating levels (design
-note "Operating points the channel does not power up into").
+Everything unmet is listed in signoff/pending, which `make test` prints. column_high is unmet after
+three recorded attempts. trimdac_step_mismatch_low of blocks.toml saw a smallest low-range DAC step of
+0.498 LSB against 0.5 LSB on one of its 20 samples, a new draw of the unchanged DAC. Two more items are
+not rows: in the low-range channel benches some conversions end 10 ns early in the cosimulation, which
+is not yet traced, and the model_dies record fails on the present circuit (Records below). In that run
+boas and blocks ended SIGNOFF OPEN and the three drawn blocks' configurations SIGNOFF PASS, and all four
+planted faults were caught: a trim DAC bit of half weight by model_threshold (10.1 nA), the settling
+mask's weights swapped by logic_bench (410 failures), bit 3 of the DAC steered to the wrong column by
+trimdac_step_low of blocks.toml, and the mirror's low-range pass switch strapped to the high pair's gate
+bus by the mirror's LVS. Of its 27 min 4 s, the spec checks of boas took 21 min 18 s and its faults 93
+s. The six run benches each took about 7 minutes on one core. Most of the spec time goes to the 144
+offset runs, of which a low-range run took a median of 36 s and a high-range run 65 s in the clean-clone
+run of dcd37c3, each on one core with all eight busy. The trim, threshold and sign transients stop as
+soon as the stimulus reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns
+time step was too coarse for the high-range sign bench"). The model bench takes about a minute and the
+flow about two on two cores. The channel benches start X, Y, VRST and both columns at their operating
+levels (design note "Operating points the channel does not power up into").
 
 At 100 MHz the routed sequencer draws 57.8 uW in the low range and 216.7 uW in the high range
 (logic_flow, from a simulation of the routed netlist). The power rows count the transistor circuit
@@ -99,20 +119,21 @@ without it, as the specification says. The datasheet, doc/datasheet.md, carries 
 ## Records
 
 Sweeps too long for CI are make targets on bench/records.toml, whose rows carry the project's own
-limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-20, on the
-circuits and benches of commit dcd37c3, except model_dies (cc947cb), threshold_codes and column_curve
-(6e0e7d2), whose circuits are those of dcd37c3. Each keeps its whole output in build/records/.
+limits. Their channel benches simulate every block as a schematic. Each ran on 2026-12-21 in the
+clean clone of commit f3f0000, crossed_corners on the same circuits before that commit, and model_dies
+ran on cc947cb on 2026-12-20, because it failed on f3f0000 (below). Each keeps its whole output in
+build/records/.
 
 | Target | What it runs | Result |
 |---|---|---|
-| untrimmed_record | offset with the code at zero, 20 mismatch samples at tt | low: mean -0.9 nA, sigma 23.0 nA, -28 to +43 nA; high: mean +29 nA, sigma 248 nA, -470 to +510 nA. Every sample lies inside the trim span of ±91 nA and ±995 nA, which covers 3.9 sigma in both ranges |
-| sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -7 to +4 low, -4 to +3 high) |
-| first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -8 to +5) |
+| untrimmed_record | offset with the code at zero, 20 mismatch samples at tt | low: mean +1.7 nA, sigma 22.9 nA, -46 to +25 nA; high: mean -2 nA, sigma 153 nA, -374 to +290 nA. Every sample lies inside the trim span of ±91 nA and ±995 nA, which covers 4.0 and 6.5 sigma. On the draws before f3f0000 the sigmas were 23.0 and 248 nA |
+| sign_mismatch_record | sign_low and sign_high on 6 mismatch samples at tt | no wrong decision on any of the 6 samples in either range, 40 sign cases each (trim codes -4 to +8 low, -4 to +1 high) |
+| first_valid_after_range | the function sequence at ss on 3 mismatch samples, trim searches in both ranges and range changes; its first judged decisions after the change back to the low range are the first valid ones | no wrong decision on the 3 samples, 18 sign cases each (low-range codes -4 to +8) |
 | overload_record | the function sequence at tt, ss and ff, whose cases include twice full scale on one column and then a 3% case of the other sign, in each range | no wrong decision at tt, ss or ff |
-| model_dies | the channel model on 200 dies (make model_dies, see "Channel model" below) | every die trimmed inside the span (codes -10 to +12 low, -12 to +13 high); residual offset at 0 and 70 C, 1.62 and 1.98 V within -9.0 to +11.5 nA (low, sigma up to 3.9 nA) and -105 to +115 nA (high, sigma up to 39 nA); no die over a limit; no wrong decision on 4000 sign cases of 3% of full scale in each range at each condition |
-| threshold_codes | the low- and high-range threshold at codes -15, -10, -5, 0, 5, 10, 15 at tt | -90.7 to +91.9 nA (low) and -980 to +1005 nA (high), 6.09 nA and 66.2 nA a code on average |
+| model_dies | the channel model on 200 dies (make model_dies, see "Channel model" below) | on f3f0000, 4 of the 20 block samples failed: ngspice's convergence notes, which share the DAC deck's log with its results, split the line of code 8 at 0 C and 1.98 V, so the model's reader refused the sample. On cc947cb: every die trimmed inside the span (codes -10 to +12 low, -12 to +13 high); residual offset at 0 and 70 C, 1.62 and 1.98 V within -9.0 to +11.5 nA (low, sigma up to 3.9 nA) and -105 to +115 nA (high, sigma up to 39 nA); no die over a limit; no wrong decision on 4000 sign cases of 3% of full scale in each range at each condition |
+| threshold_codes | the low- and high-range threshold at codes -15, -10, -5, 0, 5, 10, 15 at tt | -90.7 to +91.9 nA (low) and -985 to +1005 nA (high), 6.09 nA and 66.3 nA a code on average |
 | column_curve | static column voltage from the lowest to the highest current at tt, ss and ff | at most 0.60 mV (low) and 2.58 mV (high) of change |
-| crossed_corners | the shortest bench of each block and both loop benches at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met. The low catch, which held X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives before its threshold was raised, holds 0.308 V there. The catch's stretch row on its short dip (0.22 to 0.23 V against 0.3 V) misses there as at every corner |
+| crossed_corners | the shortest bench of each block, both clamp loop benches, the VRST runs and the VRST loop at ss 0 C 1.62 V with low-resistance, low-capacitance passives; ff 70 C 1.62 V with high ones; tt against both | every row met. VRST stays within 17.6 mV of its idle value over the runs, and the VRST buffer keeps 61.7 deg. The low catch, which held X at 0.298 V against 0.30 V at ff, 70 C, 1.62 V with high passives before its threshold was raised, holds 0.308 V there. The catch's stretch row on its short dip (0.22 to 0.23 V against 0.3 V) misses there as at every corner |
 
 ## Channel model
 
@@ -134,13 +155,13 @@ through its header and netlist, so the drawn blocks are their extracted netlists
 
 It then finds the decision threshold at codes -8, 0 and +8 in the model and in the transistor channel
 (model/channel_threshold.sp) with the same search, and prints the worst difference as
-threshold_error_na. In the clean-clone run of cc947cb at tt:
+threshold_error_na. In the clean-clone run of f3f0000 at tt:
 
 | Code | Transistors | Model | Difference |
 |---|---|---|---|
-| -8 | -48.02 nA | -47.5 nA | +0.52 nA |
+| -8 | -48.10 nA | -47.5 nA | +0.60 nA |
 | 0 | +0.48 nA | +1.0 nA | +0.52 nA |
-| +8 | +48.73 nA | +49.5 nA | +0.77 nA |
+| +8 | +48.82 nA | +49.5 nA | +0.68 nA |
 
 The block runs gave a gain error of -504 ppm (low) and -1332 ppm (high), a front-end offset of
 +0.16 nA and +1.59 nA, an LSB of 6.070 nA and 66.33 nA, 1.436 pF on X, a latch offset of -0.12 mV and a

@@ -88,24 +88,26 @@ channel rows simulate the mirror, the integrator and the latch from their extrac
 clamps, the trim DAC, the catches and the bias as schematics with estimated wire loads. Offset rows use
 six fixed-seed mismatch samples at each of 0 and 70 C and 1.62 and 1.98 V at every corner, after a trim
 search at 27 C and 1.8 V. The other rows use nominal devices. Every figure comes from the clean-clone
-`make test` of commit cc947cb on 2026-12-20, the README's table of results too.
+`make test` of commit f3f0000 on 2026-12-21, the README's table of results too.
 
 | Row | Limit | tt | ss | ff | Netlists | Status |
 |---|---|---|---|---|---|---|
-| offset_low, residual offset after trim, low range | ±15 nA | -9.3 to +10.7 nA | -8.1 to +7.9 nA | -9.6 to +8.3 nA | extracted core | met |
-| offset_high, residual offset after trim, high range | ±150 nA | -70 to +50 nA | -30 to +80 nA | -45 to +65 nA | extracted core | met |
-| offset_low_stretch (stretch) | ±8 nA | +10.7 nA worst | | | extracted core | missed, 6 of 72 outside |
+| offset_low, residual offset after trim, low range | ±15 nA | -5.2 to +4.5 nA | -2.5 to +5.2 nA | -3.6 to +6.3 nA | extracted core | met |
+| offset_high, residual offset after trim, high range | ±150 nA | -45 to +60 nA | -40 to +45 nA | -30 to +35 nA | extracted core | met |
+| offset_low_stretch (stretch) | ±8 nA | +6.3 nA worst | | | extracted core | met |
 | sign_low, wrong decisions at 3% of full scale, 1 MS/s | 0 | 0 of 40 cases | 0 | 0 | extracted core | met |
 | sign_high, wrong decisions at 3% of full scale, 10 MS/s | 0 | 0 of 40 cases | 0 | 0 | extracted core | met |
 | function, both ranges with a range change | 0 | 0 of 18 cases | | | extracted core | met |
+| sign_run_low, wrong decisions after runs of one sign, 1 MS/s (own row) | 0 | 0 of 12 cases | 0 | 0 | extracted core | met |
+| sign_run_high, wrong decisions after runs of one sign, 10 MS/s (own row) | 0 | 0 of 12 cases | 0 | 0 | extracted core | met |
 | column_low, column voltage change over the windows | 15 mV | 5.7 mV | 5.6 mV | 6.5 mV | extracted core | met |
 | column_high, column voltage change over the windows | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | extracted core | unmet after three recorded attempts |
 | loop_low, clamp phase margin, 20 nA to 1 uA | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | schematic | met |
 | loop_high, clamp phase margin, 0.2 to 10 uA | 50 deg | 69.3 deg | 73.7 deg | 65.1 deg | schematic | met |
-| power_low, without the column currents | 20 uW | 19.27 uW | | | extracted core | met |
-| power_high, without the column currents | 110 uW | 97.33 uW | | | extracted core | met |
+| power_low, without the column currents | 20 uW | 19.30 uW | | | extracted core | met |
+| power_high, without the column currents | 110 uW | 97.51 uW | | | extracted core | met |
 | noise_low, input-referred, estimate from .noise (stretch) | 3 nA | 1.55 nA | | | extracted core | met |
-| model_threshold, model minus transistors, low range | ±3 nA | +0.77 nA | | | model against extracted core | met |
+| model_threshold, model minus transistors, low range | ±3 nA | +0.68 nA | | | model against extracted core | met |
 | logic_bench, failed checks | 0 | 0 | | | RTL and model | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL | met |
 | flow_setup_slow, flow_hold_slow, 5% derate | 0 ns | 0.612 ns, 0.605 ns | | | routed sequencer, slow Liberty, maximum RC | met |
@@ -114,7 +116,11 @@ search at 27 C and 1.8 V. The other rows use nominal devices. Every figure comes
 
 "Extracted core" means the mirror, the integrator and the latch from their extracted layouts and the
 other blocks as schematics. A sign case is one judged 3% difference; the errors also count the
-full-scale conversion before each case. The column rows measure the column voltage over every
+full-scale conversion before each case. The run rows, which are the project's own, apply 200 full-scale
+conversions of one sign before six 3% cases at the top, bottom and middle of the range, and then the
+same with the other sign, as a saturated region of the array would. Every reset returns charge to VRST,
+and its class-AB buffer brings VRST back before the next reset: over those runs VRST stayed within
+18.0 mV of its idle value after every reset. The column rows measure the column voltage over every
 integration window of conversions at the range's lowest and highest currents, so they include the
 settling after a step of current at reset. In the high range a 10 uA step still moves the column when
 RST ends, which is why column_high misses (design note "Column voltage in the high range misses
@@ -144,25 +150,25 @@ each.
 ![Residual offset against temperature](plots/offset_vs_temperature.png)
 
 Residual offset of every mismatch sample against temperature, with the code found at 27 C and 1.8 V, at
-tt, ss and ff and both supplies (offset_low and offset_high of the clean-clone `make test` of commit cc947cb on 2026-12-20). The dashed lines are the limits.
+tt, ss and ff and both supplies (offset_low and offset_high of the clean-clone `make test` of commit f3f0000 on 2026-12-21). The dashed lines are the limits.
 
 ![Threshold against trim code](plots/threshold_vs_code.png)
 
 Decision threshold (I_P - I_N at the trip point) against the preset trim code at tt, from
-`make threshold_codes` on the circuits of commit 6e0e7d2 with every block as a schematic. The crosses are the real-number
-model at codes -8, 0 and +8 from the model bench of the clean-clone `make test` of commit cc947cb on 2026-12-20. The slopes are the LSBs, 6.1 nA and 67 nA.
+`make threshold_codes` on commit f3f0000 with every block as a schematic. The crosses are the real-number
+model at codes -8, 0 and +8 from the model bench of the clean-clone `make test` of the same commit. The slopes are the LSBs, 6.1 nA and 66 nA.
 
 ![Clamp loop gain and phase](plots/clamp_loops.png)
 
 Loop gain and phase of clamp P with the column load at the bottom and the top of each range, at tt
-(loop_low and loop_high of the clean-clone `make test` of commit cc947cb on 2026-12-20, schematics). The
+(loop_low and loop_high of the clean-clone `make test` of commit f3f0000 on 2026-12-21, schematics). The
 phase margin is 180 deg plus the phase where the gain crosses 0 dB, and the rows hold the worst of both
 clamps at three currents.
 
 ![Column voltage against current](plots/column_vs_current.png)
 
 Static column voltage against the column's current at tt, ss and ff (`make column_curve` on
-the circuits of commit 6e0e7d2, schematics). It moves by at most 0.6 mV in the low range and 2.6 mV in the high range. The
+commit f3f0000, schematics). It moves by at most 0.6 mV in the low range and 2.6 mV in the high range. The
 column rows measure more (table above), because they include what the column moves within an
 integration window after a step of current at reset.
 
@@ -178,8 +184,9 @@ between them, and the latch is mirror-symmetric with its input pair split ABBA.
 
 model/boas_channel.sv models the channel in real numbers around the real sequencer, for array-level
 simulation. Its parameters come from block runs at the corner, and at tt its decision threshold agrees
-with the transistors within 0.77 nA at codes -8, 0 and +8 (limit 3 nA). The README lists which
-block run gives which parameter. On 200 dies drawn from the untrimmed sigma (`make model_dies`), every die
+with the transistors within 0.68 nA at codes -8, 0 and +8 (limit 3 nA). The README lists which
+block run gives which parameter. On 200 dies drawn from the untrimmed sigma (`make model_dies` on commit
+cc947cb, a record that fails on the present circuit, see the README), every die
 trimmed within the span, kept its residual offset within 11.5 nA in the low range and
 115 nA in the high range at every corner of temperature and supply, and made no wrong
 decision on 3% of full scale over the common-mode range. The model has no memory between conversions

@@ -73,8 +73,8 @@ not simulated.
 ## Runs on the fix
 
 `signoff sim signoff/blocks.toml integrator_run_low integrator_run_high vrst_loop --corner tt,ss,ff`
-(the blocks' rows, 200 conversions of each sign in the high range and 50 in the low range, every reset
-judged):
+(the blocks' rows on schematics, 200 conversions of each sign in the high range and 50 in the low range,
+every reset judged; the clean-clone CI of f3f0000 gave the same figures):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -84,8 +84,9 @@ judged):
 | X - Y after the resets that follow each run, low range | 0.012 mV | 0.010 mV | 0.013 mV | 0.1 mV |
 | phase margin, worst of both ranges and loads | 64.3 deg | 60.3 deg | 74.2 deg | 50 deg |
 
-`signoff sim signoff/boas.toml sign_run_high sign_run_low --corner tt,ss,ff -j 6` gave no wrong
-decision in either range at any corner, with 12 sign cases and 413 valid decisions in each run. At tt
+`signoff sim signoff/boas.toml sign_run_high sign_run_low --corner tt,ss,ff -j 6` (extracted mirror,
+integrator and latch) gave no wrong decision in either range at any corner, with 12 sign cases and 413
+valid decisions in each run. At tt
 the channel's VRST stayed within 14.1 mV (high range) and 13.7 mV (low range) of its idle value after every
 reset of the runs (`signoff sim signoff/boas.toml sign_run_high --corner tt`, and the same for the low
 range). power_low and power_high at tt moved from 19.27 to 19.30 uW and from 97.33 to 97.51 uW.
