@@ -26,12 +26,13 @@ its headroom. The low range levelled off near 0.515 and 0.38 V and decided right
 ## Fix
 
 The buffer keeps its topology and its quiescent current, with a class-AB output. The two diode loads
-became two nfets with one common gate, BCM, tied to both drains through equal resistors. The loads
-then carry only the common-mode current, and the difference current of the input pair flows through
-the resistors, so BDR and BDO move apart by I x R. The output units run in weak inversion, and their
-current grows exponentially with that swing. The quiescent output current is still four times a load's,
-but 40 mV of error now drives 32 to 34 uA in the high range and 3.1 to 3.3 uA in the low range, against
-at most 5 and 1 uA before (a scratch DC sweep of the bias alone at tt, VRST forced from VREF's tap).
+became two nfets with one common gate, BCM, tied to both drains through equal resistors. The loads then
+carry only the common-mode current, and the difference current of the input pair flows through the
+resistors, so BDR and BDO move apart by I x R. The output units run in weak inversion, and their current
+grows exponentially with that swing. The quiescent output current is still four times a load's, but 40
+mV of error now drives 32 to 34 uA in the high range and 3.1 to 3.3 uA in the low range, against at most
+5 and 1 uA before (a scratch DC sweep of the bias alone at tt, VRST forced 40 mV either side of VREF's
+tap).
 
 Sizes and why:
 
@@ -48,8 +49,8 @@ idle and with the average reset current of a full-scale run drawn either way.
 
 ## Attempts
 
-Each line is a scratch run of the integrator fixture with 60 full-scale conversions of each sign in the
-high range and 20 in the low range, the error being VRST 1 ns after RST falls, in the steady state of
+Each line is a scratch run of the integrator fixture with 40 or 60 full-scale conversions of each sign in
+the high range and 20 in the low range, the error being VRST 1 ns after RST falls, in the steady state of
 each run, and a loop run with the sense input opened. All at tt unless named, on the bias alone or the
 fixture, schematic.
 
@@ -86,10 +87,10 @@ every reset judged; the clean-clone CI of f3f0000 gave the same figures):
 
 `signoff sim signoff/boas.toml sign_run_high sign_run_low --corner tt,ss,ff -j 6` (extracted mirror,
 integrator and latch) gave no wrong decision in either range at any corner, with 12 sign cases and 413
-valid decisions in each run. At tt
-the channel's VRST stayed within 14.1 mV (high range) and 13.7 mV (low range) of its idle value after every
-reset of the runs (`signoff sim signoff/boas.toml sign_run_high --corner tt`, and the same for the low
-range). power_low and power_high at tt moved from 19.27 to 19.30 uW and from 97.33 to 97.51 uW.
+valid decisions in each run. At tt the channel's VRST stayed within 14.1 mV (high range) and 13.7 mV
+(low range) of its idle value after every reset of the runs (`signoff sim signoff/boas.toml
+sign_run_high --corner tt`, and the same for the low range). power_low and power_high at tt moved from
+19.27 to 19.30 uW and from 97.33 to 97.51 uW.
 
 ## What the new devices did to the mismatch samples
 
