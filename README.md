@@ -104,7 +104,11 @@ planted faults were caught: a trim DAC bit of half weight by model_threshold (10
 mask's weights swapped by logic_bench (410 failures), bit 3 of the DAC steered to the wrong column by
 trimdac_step_low of blocks.toml, and the mirror's low-range pass switch strapped to the high pair's gate
 bus by the mirror's LVS. Of its 27 min 4 s, the spec checks of boas took 21 min 18 s and its faults 93
-s. The six run benches each took about 7 minutes on one core. Most of the spec time goes to the 144
+s. The six run benches each took about 7 minutes on one core. Two later clean clones of the same
+benches, of 3f91b95 and 6aec296, gave the same figures line for line but took 35 min 13 s and 36 min 55
+s, over the 30-minute aim. Their summed run time was 36% and 44% above the first clone's (12,483 and
+13,181 s against 9,151 s for the 172 boas runs), with the run benches at 9 to 10 minutes each, so the
+machine was slower then, but the aim is not met with that margin. Most of the spec time goes to the 144
 offset runs, of which a low-range run took a median of 36 s and a high-range run 65 s in the clean-clone
 run of dcd37c3, each on one core with all eight busy. The trim, threshold and sign transients stop as
 soon as the stimulus reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns
