@@ -21,8 +21,8 @@ test: cosim layout test-logic test-own signoff-run
 # name. Its link exports every Verilator symbol, and two such libraries in one ngspice process bind to one
 # another's model code, so the objects are linked again with nothing but Cosim_setup exported.
 STIM_PARTS   := $(addprefix bench/lib/stim_,pkg.sv watchdog.sv trim_search.sv threshold_search.sv sign_cases.sv \
-	function_cases.sv column_cases.sv power_cases.sv run_cases.sv range.sv runner.sv)
-STIM_BENCHES := offset sign function column power run
+	function_cases.sv column_cases.sv power_cases.sv run_cases.sv power_up_cases.sv range.sv runner.sv)
+STIM_BENCHES := offset sign function column power run power_up
 
 cosim: $(COSIM)/boas_seq.so $(STIM_BENCHES:%=$(COSIM)/stim_%.so)
 

@@ -21,25 +21,30 @@ package stim_pkg;
         POWER_CASES      = 4'd8,
         RANGE_LOW        = 4'd9,
         RANGE_HIGH       = 4'd10,
-        RUN_CASES        = 4'd11
+        RUN_CASES        = 4'd11,
+        POWER_UP_CASES   = 4'd12
     } step_t;
 
     // one conversion: the column currents and, for a judged case, the decision it must give
+    // A case judged from the first valid decision is not an error if it ends with VALID low while the settling
+    // watchdog still waits for VALID; the watchdog counts a VALID that never comes.
     typedef struct packed {
         logic [15:0] p;
         logic [15:0] n;
         logic        expect_p;
         logic        judged;
         logic        sign_case;
+        logic        from_first_valid;
     } entry_t;
 
     function automatic entry_t currents(input int p, input int n);
         entry_t e;
-        e.p         = 16'(p);
-        e.n         = 16'(n);
-        e.expect_p  = 1'b0;
-        e.judged    = 1'b0;
-        e.sign_case = 1'b0;
+        e.p                = 16'(p);
+        e.n                = 16'(n);
+        e.expect_p         = 1'b0;
+        e.judged           = 1'b0;
+        e.sign_case        = 1'b0;
+        e.from_first_valid = 1'b0;
         return e;
     endfunction
 
@@ -50,6 +55,14 @@ package stim_pkg;
         e.expect_p  = p > n;
         e.judged    = 1'b1;
         e.sign_case = (p > n ? p - n : n - p) <= 2 * HALF_CASE;
+        return e;
+    endfunction
+
+    // a judged case of a list that starts before the first valid decision
+    function automatic entry_t judged_from_first_valid(input int p, input int n);
+        entry_t e;
+        e                  = judged(p, n);
+        e.from_first_valid = 1'b1;
         return e;
     endfunction
 

@@ -52,10 +52,11 @@ module stim_runner #(
     logic [3:0] chosen [16];
     int         chosen_count = 0;
 
-    // The sign-case input also selects the run cases, so the run decks select their list as the sign decks do.
+    // The sign-case input also selects the run and power-up cases, so those decks select their list as the sign
+    // decks do.
     function automatic bit named(input logic [3:0] step);
         return step == TRIM_SEARCH && trim_search || step == THRESHOLD_SEARCH && threshold_search
-               || (step == SIGN_CASES || step == RUN_CASES) && sign_cases;
+               || (step == SIGN_CASES || step == RUN_CASES || step == POWER_UP_CASES) && sign_cases;
     endfunction
 
     task automatic choose_steps();
@@ -119,6 +120,7 @@ module stim_runner #(
             TWO_CASES:      return stim_function_cases::TWO_LENGTH;
             COLUMN_CASES:   return stim_column_cases::LENGTH;
             RUN_CASES:      return stim_run_cases::LENGTH;
+            POWER_UP_CASES: return stim_power_up_cases::LENGTH;
             default:        return stim_power_cases::LENGTH;
         endcase
     endfunction
@@ -131,6 +133,7 @@ module stim_runner #(
             TWO_CASES:      return stim_function_cases::two(number);
             COLUMN_CASES:   return stim_column_cases::entry(number);
             RUN_CASES:      return stim_run_cases::entry(number);
+            POWER_UP_CASES: return stim_power_up_cases::entry(number);
             default:        return stim_power_cases::entry(number);
         endcase
     endfunction
@@ -152,11 +155,13 @@ module stim_runner #(
 
     // the conversion that ends here
     task automatic read_conversion();
+        bit before_first_valid;
         known = (^{valid, dout}) !== 1'bx;
+        before_first_valid = run.from_first_valid && watch.awaiting && known && !valid;
         if (!known) errors++;
         if (known && valid) decisions++;
-        if (run.sign_case) sign_case_count++;
-        if (run.judged && (!known || !valid || dout != run.expect_p)) errors++;
+        if (run.sign_case && !before_first_valid) sign_case_count++;
+        if (run.judged && !before_first_valid && (!known || !valid || dout != run.expect_p)) errors++;
         if (SHOW_DECISIONS && known && valid)
             $display("decision: I_P %0d, I_N %0d (LSB %s), DOUT %0d%s", run.p, run.n,
                      run_scale ? "2.5 nA" : "0.25 nA", dout,
@@ -232,14 +237,19 @@ module stim_runner #(
         end
     endtask
 
-    // a list starts once the watchdog is satisfied
+    // A list starts once the watchdog is satisfied. The power-up cases start at once, and their first case is
+    // repeated until the first valid decision, which it meets.
     task automatic list_step(input logic [3:0] step);
-        if (!entered && !watch.awaiting) begin
+        if (!entered && (!watch.awaiting || step == POWER_UP_CASES)) begin
             entered    = 1'b1;
             list_index = 0;
         end
         if (!entered) begin
             applied = 1'b1;
+        end else if (step == POWER_UP_CASES && watch.awaiting) begin
+            next       = list_entry(step, 0);
+            list_index = 1;
+            applied    = 1'b1;
         end else if (list_index < list_length(step)) begin
             next = list_entry(step, list_index);
             list_index++;
@@ -284,8 +294,8 @@ module stim_runner #(
                 case (chosen[index])
                     TRIM_SEARCH:      trim_step();
                     THRESHOLD_SEARCH: threshold_step();
-                    SIGN_CASES, SIX_CASES, OVERLOAD_CASES, TWO_CASES, COLUMN_CASES, POWER_CASES, RUN_CASES:
-                                      list_step(chosen[index]);
+                    SIGN_CASES, SIX_CASES, OVERLOAD_CASES, TWO_CASES, COLUMN_CASES, POWER_CASES, RUN_CASES,
+                    POWER_UP_CASES:   list_step(chosen[index]);
                     RANGE_LOW:        range_step(1'b0);
                     RANGE_HIGH:       range_step(1'b1);
                     default:          unknown_step();

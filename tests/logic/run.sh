@@ -55,8 +55,8 @@ report $? "boas_seq_lint"
 
 # stimulus, one run a scenario, with the parts in the order that make cosim reads them
 stim_sources=()
-for part in pkg watchdog trim_search threshold_search sign_cases function_cases column_cases power_cases run_cases range \
-        runner offset sign function column power run; do
+for part in pkg watchdog trim_search threshold_search sign_cases function_cases column_cases power_cases run_cases \
+        power_up_cases range runner offset sign function column power run power_up; do
     stim_sources+=("$ROOT/bench/lib/stim_$part.sv")
 done
 if iverilog -g2012 -o stim.vvp "$ROOT/rtl/boas_seq.sv" "$ROOT/bench/lib/boas_seq_vec.sv" "${stim_sources[@]}" \

@@ -33,12 +33,12 @@ module tb_stim;
     wire         valid_seen = valid && !valid_low && !drop_valid && !(valid_low_after_range && range_moved);
 
     // every bench's stimulus, as d_cosim runs it; the scenario picks the one that sees and drives the channel
-    typedef enum int {OFFSET, SIGN, FUNCTION, COLUMN, POWER, RUN, UNKNOWN_STEP} bench_t;
+    typedef enum int {OFFSET, SIGN, FUNCTION, COLUMN, POWER, RUN, POWER_UP, UNKNOWN_STEP} bench_t;
     bench_t      bench = OFFSET;
     wire  [12:0] inputs = {clk, load_seen, dout_seen, valid_seen, trim_search, threshold_search, sign_cases, rsel, preset};
-    wire  [31:0] outputs_a [7];
-    wire  [31:0] outputs_b [7];
-    wire  [24:0] outputs_c [7];
+    wire  [31:0] outputs_a [8];
+    wire  [31:0] outputs_b [8];
+    wire  [24:0] outputs_c [8];
 
     stim_offset offset_stim (.inputs(bench == OFFSET ? inputs : '0), .outputs_a(outputs_a[OFFSET]),
         .outputs_b(outputs_b[OFFSET]), .outputs_c(outputs_c[OFFSET]));
@@ -52,6 +52,8 @@ module tb_stim;
         .outputs_b(outputs_b[POWER]), .outputs_c(outputs_c[POWER]));
     stim_run run_stim (.inputs(bench == RUN ? inputs : '0), .outputs_a(outputs_a[RUN]),
         .outputs_b(outputs_b[RUN]), .outputs_c(outputs_c[RUN]));
+    stim_power_up power_up_stim (.inputs(bench == POWER_UP ? inputs : '0), .outputs_a(outputs_a[POWER_UP]),
+        .outputs_b(outputs_b[POWER_UP]), .outputs_c(outputs_c[POWER_UP]));
     // a step code that no part knows
     stim_runner #(.STEPS(4'd15)) unknown_stim (.inputs(bench == UNKNOWN_STEP ? inputs : '0),
         .outputs_a(outputs_a[UNKNOWN_STEP]), .outputs_b(outputs_b[UNKNOWN_STEP]), .outputs_c(outputs_c[UNKNOWN_STEP]));
@@ -98,6 +100,9 @@ module tb_stim;
     logic [31:0] applied[$];
 
     always @(posedge clk) clk_count++;
+
+    realtime release_time = -1;
+    always @(posedge rst_n) if (release_time < 0) release_time = $realtime;
 
     // the decks stop 10 ns after RES_DONE rises, and decisions go on counting after it
     realtime    done_time = -1;
@@ -219,6 +224,44 @@ module tb_stim;
               && got.sign_case == (judged_case && (p > n ? p - n : n - p) == 120),
               $sformatf("%s entry %0d is %0d, %0d (judged %b, case %b), expected %0d, %0d", list, index,
                         got.p, got.n, got.judged, got.sign_case, p, n));
+    endtask
+
+    // power-up cases as known answers: the top, bottom and middle 3% pairs, I_N larger first, four times over
+    function automatic logic [31:0] power_up_currents(input int index);
+        case (index % 6)
+            0:       return {16'd3880, 16'd4000};
+            1:       return {16'd4000, 16'd3880};
+            2:       return {16'd80, 16'd200};
+            3:       return {16'd200, 16'd80};
+            4:       return {16'd1940, 16'd2060};
+            default: return {16'd2060, 16'd1940};
+        endcase
+    endfunction
+
+    // RST_N at CLK edge 2003 (20.025 us), mid-scale for the first conversion after it, the first case until the
+    // first valid decision, then the rest of the list, 24 judged
+    task automatic expect_power_up(input int first_valid);
+        int wrong;
+        wrong = 0;
+        check(release_time == 20025.0, $sformatf("RST_N rose at %0.3f ns, expected 20025 ns", release_time));
+        check(first_valid_conversion == first_valid,
+              $sformatf("first valid decision at conversion %0d, expected %0d", first_valid_conversion, first_valid));
+        check(first_valid_rise > 2 && done_rise - first_valid_rise == 23,
+              $sformatf("done %0d conversions after the first valid, expected 23", done_rise - first_valid_rise));
+        if (first_valid_rise > 2 && applied.size() >= first_valid_rise + 22) begin
+            // LOAD rises once at the start of the hold, which runs on into the first conversion after the release,
+            // and next at the start of the second
+            check(applied[0] == {16'd2040, 16'd2040}, "first conversion after the release not at mid-scale");
+            for (int k = 1; k < first_valid_rise - 1; k++)
+                if (applied[k] !== power_up_currents(0)) wrong++;
+            for (int i = 0; i < 24; i++)
+                if (applied[first_valid_rise - 2 + i] !== power_up_currents(i)) wrong++;
+        end else begin
+            check(0, "power-up cases not all applied");
+        end
+        check(wrong == 0, $sformatf("%0d power-up conversions out of order", wrong));
+        check(res_sign_cases == 24, $sformatf("%0d sign cases, expected 24", res_sign_cases));
+        check(decisions_at_done == 24, $sformatf("%0d decisions at RES_DONE, expected 24", decisions_at_done));
     endtask
 
     initial begin
@@ -419,6 +462,43 @@ module tb_stim;
             check(res_done === 1'b1, "RES_DONE low");
             check(res_errors == 412, $sformatf("inverted dout gave %0d errors, expected 412", res_errors));
             expect_run_counts();
+        end else if (scenario == "power_up_low_clean") begin
+            // power-up cases alone, low range: the first valid decision ends the third conversion after the release
+            bench = POWER_UP; sign_cases = 1; rsel = 0; preset = 5'b10000; offset_low_na = 10.0;
+            run(50); expect_clean(); expect_power_up(3);
+        end else if (scenario == "power_up_high_clean") begin
+            // high range: the release loads the settling mask, and the first case waits out 2 us of it
+            bench = POWER_UP; sign_cases = 1; rsel = 1; preset = 5'b10000; offset_high_na = -120.0;
+            run(26); expect_clean(); expect_power_up(21);
+            check(scale_mismatch == 0, "currents applied with the wrong scale");
+        end else if (scenario == "power_up_first_valid_flip") begin
+            // the first valid decision is judged
+            bench = POWER_UP; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            flips = '{3};
+            run(50); expect_one_flip({16'd3880, 16'd4000});
+        end else if (scenario == "power_up_before_first_valid_flip") begin
+            // a wrong DOUT while VALID is still low is not a decision
+            bench = POWER_UP; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            flips = '{2};
+            run(50); expect_clean();
+            check(flipped.size() == 1, "no conversion flipped");
+        end else if (scenario == "power_up_drop") begin
+            // VALID low after the first valid decision is an error
+            bench = POWER_UP; sign_cases = 1; rsel = 0; preset = 5'b10000;
+            drops = '{6};
+            run(50);
+            check(res_done === 1'b1, "RES_DONE low");
+            check(res_errors == 1, $sformatf("RES_ERRORS = %0d, expected the 1 dropped", res_errors));
+        end else if (scenario == "power_up_valid_stuck_low") begin
+            bench = POWER_UP; sign_cases = 1; rsel = 0; preset = 5'b10000; valid_low = 1;
+            run(50);
+            check(res_errors >= 24, $sformatf("VALID stuck low gave only %0d errors", res_errors));
+        end else if (scenario == "power_up_trim_alone") begin
+            // the trim search after the same hold
+            bench = POWER_UP; trim_search = 1; rsel = 0; offset_low_na = 24.0;
+            run(40); expect_clean();
+            check(release_time == 20025.0, $sformatf("RST_N rose at %0.3f ns, expected 20025 ns", release_time));
+            check($signed(res_trim) == 4, $sformatf("trim %0d, expected 4", $signed(res_trim)));
         end else if (scenario == "lists") begin
             // known entries of every case list
             check(stim_sign_cases::level(0) == 140 && stim_sign_cases::level(4) == 1829 && stim_sign_cases::level(9) == 3940,
@@ -497,10 +577,35 @@ module tb_stim;
                     cases += entry.sign_case;
                     positive += entry.sign_case && entry.expect_p;
                     judged_count += entry.judged;
+                    check(!entry.from_first_valid, $sformatf("run entry %0d judged only from the first valid", i));
                 end
                 check(stim_run_cases::LENGTH == 412 && judged_count == 412 && cases == 12 && positive == 6,
                       $sformatf("run list: %0d entries, %0d judged, %0d cases, %0d positive", stim_run_cases::LENGTH,
                                 judged_count, cases, positive));
+            end
+            expect_entry("power-up", 0, stim_power_up_cases::entry(0), 3880, 4000, 1);
+            expect_entry("power-up", 1, stim_power_up_cases::entry(1), 4000, 3880, 1);
+            expect_entry("power-up", 2, stim_power_up_cases::entry(2), 80, 200, 1);
+            expect_entry("power-up", 3, stim_power_up_cases::entry(3), 200, 80, 1);
+            expect_entry("power-up", 4, stim_power_up_cases::entry(4), 1940, 2060, 1);
+            expect_entry("power-up", 5, stim_power_up_cases::entry(5), 2060, 1940, 1);
+            expect_entry("power-up", 6, stim_power_up_cases::entry(6), 3880, 4000, 1);
+            expect_entry("power-up", 23, stim_power_up_cases::entry(23), 2060, 1940, 1);
+            begin
+                int     cases, positive, first_valid;
+                entry_t entry;
+                cases = 0;
+                positive = 0;
+                first_valid = 0;
+                for (int i = 0; i < stim_power_up_cases::LENGTH; i++) begin
+                    entry = stim_power_up_cases::entry(i);
+                    cases += entry.sign_case;
+                    positive += entry.sign_case && entry.expect_p;
+                    first_valid += entry.from_first_valid;
+                end
+                check(stim_power_up_cases::LENGTH == 24 && cases == 24 && positive == 12 && first_valid == 24,
+                      $sformatf("power-up list: %0d entries, %0d cases, %0d positive, %0d from the first valid",
+                                stim_power_up_cases::LENGTH, cases, positive, first_valid));
             end
         end else if (scenario == "watchdog") begin
             // limits of the mask plus three conversions, VALID low and then high to pass
