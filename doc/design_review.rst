@@ -2,11 +2,11 @@ BOAS design review
 ==================
 
 Before design work started the architecture was read against the specification case by case (rows
-R1 to R8 and 1 to 3), and row 4 came from a long run of one sign on the finished circuit. The first
-circuit was then read as netlists and waveforms and tried from a clean clone (rows C1 to C9), and the
-revised architecture was read once more (rows P1 to P6). Each row below is a failing case, what
-was changed, and the bench or run that covers it now, with what its last run gave. The runs are
-named in the README's table of results.
+R1 to R8 and 1 to 3), and rows 4 and 5 came from a long run of one sign and a power-up from 0 V on
+the finished circuit. The first circuit was then read as netlists and waveforms and tried from a clean
+clone (rows C1 to C9), and the revised architecture was read once more (rows P1 to P6). Each row
+below is a failing case, what was changed, and the bench or run that covers it now, with what its
+last run gave. The runs are named in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -121,6 +121,12 @@ named in the README's table of results.
      - critical
      - Class-AB VRST buffer, 40 pF of decoupling.
      - sign_run_high, sign_run_low, integrator_run rows, vrst_loop: met
+   * - 5
+     - RST_N released 0.3 us after power-up gave valid decisions while the low pedestal line settled,
+       nearly a 3% step off at tt.
+     - major
+     - RST_N low for 20 us after power-up (datasheet, Timing).
+     - power_up_low rows at tt, ss and ff: met
    * - C1
      - With mismatch on, each bench column's sixteen cells followed a replica within 5 to 15%, so two
        columns commanded to 5.1 uA differed by 0.5 to 1.25 uA, beyond the trim span. The offset rows

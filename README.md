@@ -64,6 +64,10 @@ channel rows use nominal devices at the corner's own supply and temperature (tt 
 | flow_violations, routed | 0 | 0 | | | met |
 | sign_run_low, wrong decisions after runs of one sign (own row) | 0 | 0 of 12 sign cases (413 valid decisions) | 0 of 12 (413) | 0 of 12 (413) | met |
 | sign_run_high, wrong decisions after runs of one sign (own row) | 0 | 0 of 12 sign cases (413 valid decisions) | 0 of 12 (413) | 0 of 12 (413) | met |
+| power_up_low, wrong decisions after power-up from 0 V (own row) | 0 | 0 of 24 sign cases (24 valid decisions) | 0 of 24 (24) | 0 of 24 (24) | met |
+| power_up_low_release, RST_N's rise after the supplies are up (own row) | 20 to 20.01 us | 20.005 us | 20.005 us | 20.005 us | met |
+| power_up_low_pedestal, low pedestal line within 1 mV from (own row) | 15 us | 12.1 us | 11.9 us | 12.4 us | met |
+| power_up_low_vrst, VRST within 1 mV from (own row) | 15 us | 2.5 us | 3.9 us | 5.3 us | met |
 
 A sign case is one of the judged 3% differences. The sign benches also judge the full-scale
 conversion before each case, and the errors count both, so the worst count would be 80 (function:
@@ -73,6 +77,14 @@ cases at the top, bottom and middle of the range with the run's own sign first, 
 larger, and judge all 412. The worst VRST error 1 ns after a reset over those runs, against its value
 after the mid-scale conversions before them, was 13.7, 13.5 and 14.2 mV in the low range and 14.1, 12.9
 and 18.0 mV in the high range at tt, ss and ff (vrst_reset_mv).
+
+The power-up rows come from `signoff sim` of power_up_low at each corner on commit da5c160. That bench
+starts from 0 V: VDD, VCOL, VREF and IBIAS rise together in 20 ns with no initial condition, and RST_N
+stays low for 20 us. It powers up once at 27 C and 1.8 V for the trim search, and once more at the
+corner's supply and temperature with that code held for 24 3% cases at the top, bottom and middle of the
+low range, the first of them applied from the second conversion after the release and all judged from
+the first valid decision. The settling rows give the time after the supplies are up from which the line
+stays within 1 mV of its level at the release.
 
 X - Y at the strobe for equal inputs after a full-scale conversion of either sign, printed by the column
 benches (xy_equal_mv): 0.35, 0.54 and 0.08 mV in the low range and 6.4, 4.9 and 9.0 mV in the high range
@@ -113,8 +125,8 @@ offset runs, of which a low-range run took a median of 36 s and a high-range run
 run of dcd37c3, each on one core with all eight busy. The trim, threshold and sign transients stop as
 soon as the stimulus reports its search done, and the low-range ones step at 10 ns (design note "A 5 ns
 time step was too coarse for the high-range sign bench"). The model bench takes about a minute and the
-flow about two on two cores. The channel benches start X, Y, VRST and both columns at their operating
-levels (design note "Operating points the channel does not power up into").
+flow about two on two cores. The channel benches but power_up_low start X, Y, VRST and both columns at
+their operating levels (design note "Operating points the channel does not power up into").
 
 At 100 MHz the routed sequencer draws 57.8 uW in the low range and 216.7 uW in the high range
 (logic_flow, from a simulation of the routed netlist). The power rows count the transistor circuit
@@ -188,7 +200,7 @@ the history effects that the sign and column benches measure (design note "The c
 | RANGE | in | 0 to VDD | 0 low range, 1 high range |
 | TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB (6.07 nA low, 66.3 nA high at tt) |
 | DOUT | out | 0 to VDD | 1 when I_P > I_N |
-| VALID | out | 0 to VDD | DOUT is a settled decision |
+| VALID | out | 0 to VDD | DOUT is a settled decision, once the power-up time of Timing has passed |
 | LOAD | out | 0 to VDD | high exactly while the core is in reset; the array applies new column currents at its rising edge |
 
 ## Timing
@@ -218,6 +230,9 @@ The first conversion starts at the third CLK edge after RST_N is released. VALID
 conversion under way and the next one after a release, and after a registered RANGE change until
 200 CLK (2 us) have passed, while the pedestals and the DAC settle. The core runs the low range during
 reset, so a release with RANGE high counts as a range change and VALID rises 2 us later.
+
+After VDD, VREF and IBIAS are within range, RST_N must stay low for at least 20 us, because the
+pedestal and VRST references settle for that long and VALID does not cover it (power_up_low, Results).
 
 ## Using it
 

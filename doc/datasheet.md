@@ -53,7 +53,7 @@ high range at tt, so the 15 codes of each sign cover 3.8 and 3.9 sigma of the un
 | RANGE | in | 0 to VDD | 0 low range, 1 high range |
 | TRIM_LO[4:0], TRIM_HI[4:0] | in | 0 to VDD | code of each range, bit 4 the sign (1 adds to COLN), bits 3..0 the magnitude in LSB |
 | DOUT | out | 0 to VDD | 1 when I_P > I_N |
-| VALID | out | 0 to VDD | DOUT is a settled decision |
+| VALID | out | 0 to VDD | DOUT is a settled decision, once the power-up time of Timing has passed |
 | LOAD | out | 0 to VDD | high exactly while the core is in reset; the array applies new column currents at its rising edge |
 
 ## Timing
@@ -81,6 +81,13 @@ stable from one CLK before that edge until one after it; the simplest rule is to
 LOAD is low. RANGE passes a two-stage synchronizer. The first conversion starts at the third CLK edge
 after RST_N is released, and VALID stays low for that conversion and the next.
 
+After VDD, VREF and IBIAS are within range, RST_N must stay low for at least 20 us, because the
+pedestal and VRST references settle for that long and VALID does not cover it. The power-up rows of
+the Electrical characteristics show it in the low range: with VDD, VREF and IBIAS rising from 0
+together in 20 ns and no initial condition, the low pedestal line settles within 1 mV by 12.4 us and
+VRST by 5.3 us at worst, and after the release at 20 us the trim search and 24 3% cases judged from the
+first valid decision give no wrong decision. The high range was not run from 0 V.
+
 ## Electrical characteristics
 
 Every row of the specification, held at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 70 C). The
@@ -88,7 +95,8 @@ channel rows simulate the mirror, the integrator and the latch from their extrac
 clamps, the trim DAC, the catches and the bias as schematics with estimated wire loads. Offset rows use
 six fixed-seed mismatch samples at each of 0 and 70 C and 1.62 and 1.98 V at every corner, after a trim
 search at 27 C and 1.8 V. The other rows use nominal devices. Every figure comes from the clean-clone
-`make test` of commit f3f0000 on 2026-12-21, the README's table of results too.
+`make test` of commit f3f0000 on 2026-12-21, the README's table of results too, except the power-up
+rows, which come from `signoff sim` of power_up_low at each corner on commit da5c160.
 
 | Row | Limit | tt | ss | ff | Netlists | Status |
 |---|---|---|---|---|---|---|
@@ -100,6 +108,10 @@ search at 27 C and 1.8 V. The other rows use nominal devices. Every figure comes
 | function, both ranges with a range change | 0 | 0 of 18 cases | | | extracted core | met |
 | sign_run_low, wrong decisions after runs of one sign, 1 MS/s (own row) | 0 | 0 of 12 cases | 0 | 0 | extracted core | met |
 | sign_run_high, wrong decisions after runs of one sign, 10 MS/s (own row) | 0 | 0 of 12 cases | 0 | 0 | extracted core | met |
+| power_up_low, wrong decisions after power-up from 0 V, 1 MS/s (own row) | 0 | 0 of 24 cases | 0 | 0 | extracted core | met |
+| power_up_low_release, RST_N's rise after the supplies are up (own row) | 20 to 20.01 us | 20.005 us | 20.005 us | 20.005 us | extracted core | met |
+| power_up_low_pedestal, low pedestal line within 1 mV from (own row) | 15 us | 12.1 us | 11.9 us | 12.4 us | extracted core | met |
+| power_up_low_vrst, VRST within 1 mV from (own row) | 15 us | 2.5 us | 3.9 us | 5.3 us | extracted core | met |
 | column_low, column voltage change over the windows | 15 mV | 5.7 mV | 5.6 mV | 6.5 mV | extracted core | met |
 | column_high, column voltage change over the windows | 15 mV | 23.9 mV | 24.3 mV | 28.2 mV | extracted core | unmet after three recorded attempts |
 | loop_low, clamp phase margin, 20 nA to 1 uA | 50 deg | 76.4 deg | 79.0 deg | 73.2 deg | schematic | met |
@@ -197,7 +209,9 @@ and no noise, so it does not replace the transistor benches for history effects.
 ### Finding and holding the trim codes
 
 The codes are found once, at power-up at 27 C and 1.8 V, by a binary search in each range that the
-array controller runs through the pins. The array programs both columns of the pair to mid-scale, with
+array controller runs through the pins. The search starts after the power-up time of Timing, because a
+decision taken while the pedestal line settles can step the search the wrong way, and the code that it
+keeps is held until the next power-up. The array programs both columns of the pair to mid-scale, with
 I_N 1.5 nA above it and I_P 1.5 nA below (15 nA each in the high range), so that I_N exceeds I_P by half
 an LSB. Starting at code 0, each valid decision halves the span of
 codes from -15 to +15: DOUT = 1 (the channel still sees I_P larger) moves the code up, DOUT = 0 moves it
@@ -237,10 +251,12 @@ and run its lines to the sixteen channels, while every clamp, pedestal, mirror, 
 and latch stays in its channel, so each channel's mismatch and its trim codes remain its own. The lines
 carry no signal current, only the gates of the channels' devices. The low pedestal line carries the most
 (four W=6.25 L=17 units a clamp, two clamps a channel), but it never switches, so sixteen times its load
-slows only the power-up. The high pedestal and tail lines switch with RANGE, so the settling after a
-RANGE change, and with it the 2 us mask, must be simulated again with sixteen channels on them. VRST is different, because every reset returns charge to it: up to 0.5 pC from one
-channel after a full-scale conversion, so sixteen channels that reset together would move the 40 pF of
-decoupling by up to 200 mV. A shared VRST therefore needs its decoupling and its buffer scaled with the
-number of channels, or each channel keeps its own buffer. RANGE switches the bias, so a bank shares one
+slows only the power-up, and the power-up time of Timing, from one channel, does not hold for a bank.
+The high pedestal and tail lines switch with RANGE, so the settling after a RANGE change, and with it
+the 2 us mask, must be simulated again with sixteen channels on them. VRST is different, because every
+reset returns charge to it: up to 0.5 pC from one channel after a full-scale conversion, so sixteen
+channels that reset together would move the 40 pF of decoupling by up to 200 mV. A shared VRST
+therefore needs its decoupling and its buffer scaled with the number of channels, or each channel keeps
+its own buffer. RANGE switches the bias, so a bank shares one
 range. None of this is simulated yet: every figure in this datasheet is for one channel with its own
 bias.

@@ -10,7 +10,10 @@ ended at code -15 and sign_low and sign_high each got 20 of 40 sign cases wrong 
 (`make test` in a clean clone, before the fix).
 
 A power-up from 0 V does not reach that state, because the buffer brings VRST up from below with
-the reset switches on. The benches therefore start each transient with X, Y and VRST at the reset
+the reset switches on. The power-up bench, power_up_low, starts from 0 V with no initial condition at
+tt, ss and ff: its trim search at 27 C and 1.8 V ends at code 0 at each, as in the benches that start at
+the reset level, and at the corner's own supply and temperature VRST is at 0.450 to 0.453 V when RST_N
+is released. The benches therefore start each transient with X, Y and VRST at the reset
 level (`.ic` inside bench/lib/rig.sp). A `.nodeset` at the top level did not reach the nodes inside
 the subcircuits and a `.nodeset` inside the rig did not move the solution.
 
