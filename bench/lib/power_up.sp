@@ -20,22 +20,9 @@ set ramp = $&ramp
 option temp=27
 alter @vdd[pwl] = [ 0 0 $ramp 1.8 ]
 alter @vcol[pwl] = [ 0 0 $ramp 1.8 ]
-alter vrsel dc=$rsel_v
-alter vtrim_search dc=1.8
-save res_done res_trim res_decisions
-* 10 ns past the end of the search, once the result words have settled
-set t_end = $t_trim
-set t_after = 10n
-.include bench/lib/run_until_done.sp
-let trim_done = v(res_done)[length(time) - 1]
-let trim_code = v(res_trim)[length(time) - 1]
-let found = floor(trim_code + 0.5)
-set trim_done = $&trim_done
-set trim_code = $&found
-.include bench/lib/trim_preset.sp
+.include bench/lib/trim_search_run.sp
 
 * power-up cases at the row's conditions
-alter vtrim_search dc=0
 alter vsign_cases dc=1.8
 option temp=$row_temp
 alter @vdd[pwl] = [ 0 0 $ramp $row_vdd ]

@@ -226,6 +226,43 @@ module tb_stim;
                         got.p, got.n, got.judged, got.sign_case, p, n));
     endtask
 
+    // counts over a whole case list: entries, judged, 3% cases, those with I_P larger, judged from the first valid
+    typedef struct packed {
+        int entries;
+        int judged;
+        int cases;
+        int positive;
+        int first_valid;
+    } list_counts_t;
+
+    function automatic list_counts_t count_list(input string list);
+        list_counts_t counts;
+        entry_t       entry;
+        counts         = '0;
+        counts.entries = list == "sign" ? stim_sign_cases::LENGTH
+                       : list == "run"  ? stim_run_cases::LENGTH : stim_power_up_cases::LENGTH;
+        for (int i = 0; i < counts.entries; i++) begin
+            entry = list == "sign" ? stim_sign_cases::entry(i)
+                  : list == "run"  ? stim_run_cases::entry(i) : stim_power_up_cases::entry(i);
+            counts.judged      += entry.judged;
+            counts.cases       += entry.sign_case;
+            counts.positive    += entry.sign_case && entry.expect_p;
+            counts.first_valid += entry.from_first_valid;
+        end
+        return counts;
+    endfunction
+
+    task automatic expect_list_counts(input string list, input int entries, input int judged, input int cases,
+                                      input int positive, input int first_valid);
+        list_counts_t got;
+        got = count_list(list);
+        check(got.entries == entries && got.judged == judged && got.cases == cases && got.positive == positive
+              && got.first_valid == first_valid,
+              $sformatf("%s list: %0d entries, %0d judged, %0d cases, %0d positive, %0d from the first valid; expected %0d, %0d, %0d, %0d, %0d",
+                        list, got.entries, got.judged, got.cases, got.positive, got.first_valid,
+                        entries, judged, cases, positive, first_valid));
+    endtask
+
     // power-up cases as known answers: the top, bottom and middle 3% pairs, I_N larger first, four times over
     function automatic logic [31:0] power_up_currents(input int index);
         case (index % 6)
@@ -512,19 +549,7 @@ module tb_stim;
             expect_entry("sign", 9, stim_sign_cases::entry(9), 622, 502, 1);
             expect_entry("sign", 78, stim_sign_cases::entry(78), 80, 4000, 1);
             expect_entry("sign", 79, stim_sign_cases::entry(79), 3880, 4000, 1);
-            begin
-                int     cases, positive;
-                entry_t entry;
-                cases = 0;
-                positive = 0;
-                for (int i = 0; i < stim_sign_cases::LENGTH; i++) begin
-                    entry = stim_sign_cases::entry(i);
-                    cases += entry.sign_case;
-                    positive += entry.sign_case && entry.expect_p;
-                end
-                check(stim_sign_cases::LENGTH == 80 && cases == 40 && positive == 20,
-                      $sformatf("sign list: %0d entries, %0d cases, %0d positive", stim_sign_cases::LENGTH, cases, positive));
-            end
+            expect_list_counts("sign", 80, 80, 40, 20, 0);
             expect_entry("six", 0, stim_function_cases::six(0), 80, 4000, 1);
             expect_entry("six", 1, stim_function_cases::six(1), 200, 80, 1);
             expect_entry("six", 2, stim_function_cases::six(2), 4000, 80, 1);
@@ -566,23 +591,7 @@ module tb_stim;
             expect_entry("run", 409, stim_run_cases::entry(409), 80, 200, 1);
             expect_entry("run", 410, stim_run_cases::entry(410), 2060, 1940, 1);
             expect_entry("run", 411, stim_run_cases::entry(411), 1940, 2060, 1);
-            begin
-                int     cases, positive, judged_count;
-                entry_t entry;
-                cases = 0;
-                positive = 0;
-                judged_count = 0;
-                for (int i = 0; i < stim_run_cases::LENGTH; i++) begin
-                    entry = stim_run_cases::entry(i);
-                    cases += entry.sign_case;
-                    positive += entry.sign_case && entry.expect_p;
-                    judged_count += entry.judged;
-                    check(!entry.from_first_valid, $sformatf("run entry %0d judged only from the first valid", i));
-                end
-                check(stim_run_cases::LENGTH == 412 && judged_count == 412 && cases == 12 && positive == 6,
-                      $sformatf("run list: %0d entries, %0d judged, %0d cases, %0d positive", stim_run_cases::LENGTH,
-                                judged_count, cases, positive));
-            end
+            expect_list_counts("run", 412, 412, 12, 6, 0);
             expect_entry("power-up", 0, stim_power_up_cases::entry(0), 3880, 4000, 1);
             expect_entry("power-up", 1, stim_power_up_cases::entry(1), 4000, 3880, 1);
             expect_entry("power-up", 2, stim_power_up_cases::entry(2), 80, 200, 1);
@@ -591,22 +600,7 @@ module tb_stim;
             expect_entry("power-up", 5, stim_power_up_cases::entry(5), 2060, 1940, 1);
             expect_entry("power-up", 6, stim_power_up_cases::entry(6), 3880, 4000, 1);
             expect_entry("power-up", 23, stim_power_up_cases::entry(23), 2060, 1940, 1);
-            begin
-                int     cases, positive, first_valid;
-                entry_t entry;
-                cases = 0;
-                positive = 0;
-                first_valid = 0;
-                for (int i = 0; i < stim_power_up_cases::LENGTH; i++) begin
-                    entry = stim_power_up_cases::entry(i);
-                    cases += entry.sign_case;
-                    positive += entry.sign_case && entry.expect_p;
-                    first_valid += entry.from_first_valid;
-                end
-                check(stim_power_up_cases::LENGTH == 24 && cases == 24 && positive == 12 && first_valid == 24,
-                      $sformatf("power-up list: %0d entries, %0d cases, %0d positive, %0d from the first valid",
-                                stim_power_up_cases::LENGTH, cases, positive, first_valid));
-            end
+            expect_list_counts("power-up", 24, 24, 24, 12, 24);
         end else if (scenario == "watchdog") begin
             // limits of the mask plus three conversions, VALID low and then high to pass
             stim_watchdog::state_t w;
